@@ -1,0 +1,48 @@
+# RODQF: benches, sign-off and the runs kept outside CI
+
+CONFIG := signoff/rodqf.toml
+RUNS := runs/blocks.toml
+BUILD := build
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: all ctrl tune test signoff lock fcode-sweep input-thd dff-skew ota-phase runs clean
+
+all: ctrl
+
+# controller for ngspice's d_cosim (simulation="ivlng")
+ctrl: $(BUILD)/ctrl/rodqf_ctrl.vvp
+
+$(BUILD)/ctrl/rodqf_ctrl.vvp: rtl/rodqf_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# main job: the lock bench at the typical corner
+tune: ctrl
+	signoff sim $(CONFIG) tune --corner tt
+
+test: ctrl
+	python3 -m pytest -q tests
+
+signoff: ctrl
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+# runs outside CI, recorded in doc/runs.md
+fcode-sweep:
+	for corner in ff_cold ss_hot; do signoff sim $(RUNS) fcode_sweep --corner $$corner; done
+
+input-thd:
+	signoff sim $(RUNS) input_thd --corner ss_cold
+
+dff-skew:
+	for corner in $(CORNERS); do signoff sim $(RUNS) dff_skew --corner $$corner; done
+
+ota-phase:
+	for corner in $(CORNERS); do signoff sim $(RUNS) ota_phase --corner $$corner; done
+
+runs: fcode-sweep input-thd dff-skew ota-phase
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,48 @@
+RODQF wake-up: PD released with held codes and a 40 MHz tone at the input
+
+.include ../circuits/analog.spice
+.include fixture.sp
+
+* held codes, the typical lock codes
+.param fcode = 64 qcode = 64
+vf0 f0 0 dc {vdd_digital*(fcode-2*floor(fcode/2))}
+vf1 f1 0 dc {vdd_digital*(floor(fcode/2)-2*floor(fcode/4))}
+vf2 f2 0 dc {vdd_digital*(floor(fcode/4)-2*floor(fcode/8))}
+vf3 f3 0 dc {vdd_digital*(floor(fcode/8)-2*floor(fcode/16))}
+vf4 f4 0 dc {vdd_digital*(floor(fcode/16)-2*floor(fcode/32))}
+vf5 f5 0 dc {vdd_digital*(floor(fcode/32)-2*floor(fcode/64))}
+vf6 f6 0 dc {vdd_digital*(floor(fcode/64)-2*floor(fcode/128))}
+vq0 q0 0 dc {vdd_digital*(qcode-2*floor(qcode/2))}
+vq1 q1 0 dc {vdd_digital*(floor(qcode/2)-2*floor(qcode/4))}
+vq2 q2 0 dc {vdd_digital*(floor(qcode/4)-2*floor(qcode/8))}
+vq3 q3 0 dc {vdd_digital*(floor(qcode/8)-2*floor(qcode/16))}
+vq4 q4 0 dc {vdd_digital*(floor(qcode/16)-2*floor(qcode/32))}
+vq5 q5 0 dc {vdd_digital*(floor(qcode/32)-2*floor(qcode/64))}
+vq6 q6 0 dc {vdd_digital*(floor(qcode/64)-2*floor(qcode/128))}
+
+* PD released at 0.2 us through a kit buffer; tuning off
+vpdsrc pdsrc 0 pwl(0 {vdd_digital} 0.2u {vdd_digital} 0.2001u 0)
+xpd pdsrc 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+vtuning tuning 0 dc 0
+vsel sel 0 dc 0
+vreflo ref_lo 0 dc 0
+vrefhi ref_hi 0 dc 0
+vreflo45 ref_lo_m45 0 dc 0
+vrefhi135 ref_hi_m135 0 dc 0
+
+* 40 MHz tone, 50 mV peak differential, from 200 ohm
+vifp if_p 0 sin(0 25m 40e6)
+vifn if_n 0 sin(0 -25m 40e6)
+rifp if_p inp 100
+rifn if_n inn 100
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.1n 3.2u 0 50p
+linearize 0.25n
+let differential = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+wrdata wake.dat differential common
+.endc
+.end

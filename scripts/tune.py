@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Tune bench: lock codes by AC search, the lock transient with the controller in d_cosim, and the filter
+at the held codes. Runs in $SIGNOFF_DIR with the corner's header and cells."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
+OFFSET = 2
+STOP_S = 13e-6
+# the tuning range must span 28 to 52 MHz at the typical corner
+RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this through signoff")
+    return value
+
+
+def write_deck(folder, template, name, params, settings):
+    lines = (ROOT / "benches" / template).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("* @SETTINGS@", "\n".join(settings))
+    deck = [lines[0],
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {ROOT / 'circuits/analog.spice'}",
+            *(f".param {key}={value}" for key, value in params.items()),
+            body]
+    path = folder / name
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def ngspice(folder, deck, minutes):
+    log = deck.with_suffix(".log")
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                             timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran over {minutes} minutes") from None
+    log.write_text(run.stdout + run.stderr)
+    bad = [line for line in (run.stdout + run.stderr).splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|no such vector", line, re.IGNORECASE)
+           and "warning" not in line.lower()]
+    if run.returncode != 0 or bad:
+        raise BenchError(f"{deck.name}: simulation failed ({bad[0] if bad else 'exit ' + str(run.returncode)}); see {log}")
+    return run.stdout
+
+
+def value(output, name):
+    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def biquad_file(path):
+    freq, (response,) = measure.read_wrdata(path, 1, complex_values=True)
+    return measure.biquad(freq, response)
+
+
+def search(folder, corner):
+    """Lock codes by AC, the f0 step at the lock code and f0 at both ends of the range."""
+    deck = write_deck(folder, "tune_ac.sp", "search.cir", {"fcode": 64, "qcode": 64},
+                      ["let mode = 0", "let fcode_start = 64", "let qcode_start = 64"])
+    output = ngspice(folder, deck, 10)
+    if value(output, "search_locked") != 1:
+        raise BenchError("the AC search found no lock codes in range")
+    fcode, qcode = int(value(output, "search_fcode")), int(value(output, "search_qcode"))
+    f0 = {code: biquad_file(folder / f"ac_f{code}")["f0_hz"] for code in (fcode - 1, fcode, fcode + 1, 0, 127)}
+    step = max(abs(f0[fcode + 1] / f0[fcode] - 1.0), abs(f0[fcode] / f0[fcode - 1] - 1.0)) * 100.0
+    return fcode, qcode, step, f0[0], f0[127]
+
+
+def compile_controller(folder, fcode, qcode):
+    image = folder / "rodqf_ctrl.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image),
+                    f"-Prodqf_ctrl.FCODE_RESET={fcode}", f"-Prodqf_ctrl.QCODE_RESET={qcode}",
+                    str(ROOT / "rtl/rodqf_ctrl.sv")], check=True)
+
+
+def transient(folder, vdd, vdd_digital):
+    deck = write_deck(folder, "tune_tran.sp", "tran.cir", {}, [f"let stop_time = {STOP_S}"])
+    ngspice(folder, deck, 20)
+    time, (lock, sel, tuning, lp, xp, idda, iddd) = measure.read_wrdata(folder / "tran.dat", 7)
+    _, (fsum, qsum) = measure.read_wrdata(folder / "codes.dat", 2)
+    high = vdd_digital / 2.0
+
+    # updates fall at the end of every B window, where SEL falls while tuning
+    sel_high = sel > high
+    falls = np.nonzero(sel_high[:-1] & ~sel_high[1:])[0] + 1
+    locked = np.nonzero(lock > high)[0]
+    if locked.size:
+        lock_time = time[locked[0]]
+        updates = int(np.count_nonzero(time[falls] <= lock_time + 1e-9))
+    else:
+        lock_time = None
+        updates = falls.size + 1
+
+    # held codes: the codes at the end of the record, read away from any edge
+    stable = time[-1] - 20e-9
+    fcode = int(round(np.interp(stable, time, fsum) / vdd_digital))
+    qcode = int(round(np.interp(stable, time, qsum) / vdd_digital))
+
+    # LP against XP in the last whole A and B windows: settled, at the held codes after LOCK
+    rises = np.nonzero(~sel_high[:-1] & sel_high[1:])[0] + 1
+    if rises.size == 0 or falls.size == 0:
+        raise BenchError("no complete A and B windows in the record")
+    a_end = time[rises[-1]] - 2e-9
+    b_end = time[falls[-1]] - 2e-9 if time[falls[-1]] > time[rises[-1]] else time[-1] - 2e-9
+    phase1 = math.degrees(np.angle(measure.fundamental(time, lp, F1, a_end, 8) /
+                                   measure.fundamental(time, xp, F1, a_end, 8)))
+    phase2 = math.degrees(np.angle(measure.fundamental(time, lp, F2, b_end, 8) /
+                                   measure.fundamental(time, xp, F2, b_end, 8)))
+    phase1 = phase1 - 360.0 if phase1 > 0.0 else phase1
+    phase2 = phase2 - 360.0 if phase2 > 0.0 else phase2
+    f0_transient, q_transient = measure.lowpass_from_phases(F1, phase1, F2, phase2)
+    lp_amplitude = abs(measure.fundamental(time, lp, F1, a_end, 8))
+
+    # power while tuning, both supplies
+    tuning_on = tuning > high
+    if not tuning_on.any():
+        raise BenchError("TUNING never rose")
+    start = time[np.nonzero(tuning_on)[0][0]]
+    inside = time >= start
+    power = -(vdd * np.trapezoid(idda[inside], time[inside]) +
+              vdd_digital * np.trapezoid(iddd[inside], time[inside])) / (time[inside][-1] - start)
+    return {"updates": updates, "lock_time": lock_time, "fcode": fcode, "qcode": qcode,
+            "f0_transient": f0_transient, "q_transient": q_transient, "phase1": phase1, "phase2": phase2,
+            "lp_amplitude": lp_amplitude, "power_w": power}
+
+
+def held(folder, fcode, qcode):
+    deck = write_deck(folder, "tune_ac.sp", "held.cir", {"fcode": fcode, "qcode": qcode}, ["let mode = 1"])
+    ngspice(folder, deck, 5)
+    return biquad_file(folder / "ac_held")
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    vdd_digital = float(environment("SIGNOFF_VDD_DIGITAL"))
+    (folder / "fixture.sp").write_text((ROOT / "benches/fixture.sp").read_text())
+
+    fcode, qcode, step, f0_low, f0_high = search(folder, corner)
+    print(f"search_fcode = {fcode}")
+    print(f"search_qcode = {qcode}")
+    print(f"f0_step_pct = {step:.3f}")
+    print(f"f0_code0_mhz = {f0_low / 1e6:.3f}")
+    print(f"f0_code127_mhz = {f0_high / 1e6:.3f}")
+
+    # two codes off lock, above in one loop and below in the other, swapped at the fast corners
+    sign = -1 if corner.startswith("ff") else 1
+    start_f = min(max(fcode + sign * OFFSET, 0), 127)
+    start_q = min(max(qcode - sign * OFFSET, 0), 127)
+    print(f"start_fcode = {start_f}")
+    print(f"start_qcode = {start_q}")
+    compile_controller(folder, start_f, start_q)
+    result = transient(folder, vdd, vdd_digital)
+
+    ac = held(folder, result["fcode"], result["qcode"])
+    print(f"fcode_held = {result['fcode']}")
+    print(f"qcode_held = {result['qcode']}")
+    if result["lock_time"] is not None:
+        print(f"lock_us = {result['lock_time'] * 1e6:.3f}")
+    print(f"lp_amplitude_mv = {result['lp_amplitude'] * 1e3:.1f}")
+    print(f"phase_f1_deg = {result['phase1']:.2f}")
+    print(f"phase_f2_deg = {result['phase2']:.2f}")
+    print(f"f0_transient_mhz = {result['f0_transient'] / 1e6:.4f}")
+    print(f"q_transient = {result['q_transient']:.3f}")
+    print(f"f0_ac_mhz = {ac['f0_hz'] / 1e6:.4f}")
+    print(f"f0_transient_vs_ac_pct = {(result['f0_transient'] / ac['f0_hz'] - 1.0) * 100.0:.3f}")
+    print(f"updates = {result['updates']}")
+    print(f"f0_error_pct = {(ac['f0_hz'] / F0 - 1.0) * 100.0:.3f}")
+    print(f"q = {ac['q']:.3f}")
+    print(f"gain_db = {ac['gain_db']:.3f}")
+    print(f"power_mw = {result['power_w'] * 1e3:.3f}")
+
+    if corner == "tt" and (f0_low > RANGE_LOW_HZ or f0_high < RANGE_HIGH_HZ):
+        raise BenchError(f"the code range spans {f0_low / 1e6:.2f} to {f0_high / 1e6:.2f} MHz, "
+                         f"short of {RANGE_LOW_HZ / 1e6:.0f} to {RANGE_HIGH_HZ / 1e6:.0f} MHz")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"tune: {error}", file=sys.stderr)
+        sys.exit(1)

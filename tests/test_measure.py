@@ -1,0 +1,203 @@
+"""Tests of the measurement code on signals with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bandpass(freq, f0, q, gain):
+    s = 2j * np.pi * freq
+    w0 = 2.0 * np.pi * f0
+    return gain * (s * w0 / q) / (s * s + s * w0 / q + w0 * w0)
+
+
+def sweep(start=20e6, stop=80e6, points=2001):
+    return np.geomspace(start, stop, points)
+
+
+# bandpass
+
+def test_biquad_known_q():
+    freq = sweep()
+    result = measure.biquad(freq, bandpass(freq, 40e6, 10.0, 1.0))
+    assert result["f0_hz"] == pytest.approx(40e6, rel=1e-4)
+    assert result["q"] == pytest.approx(10.0, rel=5e-3)
+    assert result["gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_biquad_other_q_and_gain():
+    freq = sweep()
+    result = measure.biquad(freq, bandpass(freq, 37e6, 5.0, 0.5))
+    assert result["f0_hz"] == pytest.approx(37e6, rel=1e-4)
+    assert result["q"] == pytest.approx(5.0, rel=5e-3)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_biquad_inverted_output_fails():
+    freq = sweep()
+    with pytest.raises(measure.MeasureError, match="not a bandpass"):
+        measure.biquad(freq, -bandpass(freq, 40e6, 10.0, 1.0))
+
+
+def test_biquad_lowpass_fails():
+    freq = sweep()
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * 40e6
+    with pytest.raises(measure.MeasureError):
+        measure.biquad(freq, w0 * w0 / (s * s + s * w0 / 10 + w0 * w0))
+
+
+def test_biquad_narrow_sweep_fails():
+    freq = sweep(39e6, 41e6, 201)
+    with pytest.raises(measure.MeasureError, match="-3 dB"):
+        measure.biquad(freq, bandpass(freq, 40e6, 10.0, 1.0))
+
+
+def test_biquad_from_file(tmp_path):
+    freq = sweep()
+    response = bandpass(freq, 41e6, 9.5, 1.1)
+    path = tmp_path / "ac.dat"
+    np.savetxt(path, np.column_stack([freq, response.real, response.imag]))
+    x, (y,) = measure.read_wrdata(path, 1, complex_values=True)
+    result = measure.biquad(x, y)
+    assert result["f0_hz"] == pytest.approx(41e6, rel=1e-4)
+    assert result["q"] == pytest.approx(9.5, rel=5e-3)
+
+
+@pytest.mark.parametrize("name", ["ac_garbled.dat", "ac_wrong_columns.dat", "ac_unsorted.dat", "no_such_file.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, 1, complex_values=True)
+
+
+def test_command_line_fails_on_bad_file(capsys):
+    assert measure.main(["biquad", str(CASES / "ac_garbled.dat")]) == 1
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+# phase at which PHASE flips
+
+def flip_record(start_deg, stop_deg, flip_deg, high_before):
+    time = np.linspace(0, 10e-6, 4001)
+    phase = start_deg + (stop_deg - start_deg) * time / time[-1]
+    crossed = (phase - flip_deg) * np.sign(stop_deg - start_deg) >= 0
+    q = np.where(crossed != high_before, 1.8, 0.0)
+    return time, phase, q
+
+
+def test_phase_flip_rising_sweep():
+    time, phase, q = flip_record(-140.0, -130.0, -134.2, high_before=False)
+    assert measure.phase_flip(time, phase, q, -135.0) == pytest.approx(0.8, abs=0.01)
+
+
+def test_phase_flip_falling_sweep_other_sign():
+    time, phase, q = flip_record(-130.0, -140.0, -136.0, high_before=True)
+    assert measure.phase_flip(time, phase, q, -135.0) == pytest.approx(-1.0, abs=0.01)
+
+
+def test_phase_flip_settling_ignored():
+    time, phase, q = flip_record(-140.0, -130.0, -133.0, high_before=False)
+    q[:50] = 1.8
+    assert measure.phase_flip(time, phase, q, -135.0, settle_s=time[60]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_phase_flip_none_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError, match="never flips"):
+        measure.phase_flip(time, np.linspace(-140, -130, 100), np.zeros(100), -135.0)
+
+
+def test_phase_flip_chatter_fails():
+    time, phase, q = flip_record(-140.0, -130.0, -134.0, high_before=False)
+    q[(phase > -137.0) & (phase < -136.5)] = 1.8
+    with pytest.raises(measure.MeasureError, match="flips"):
+        measure.phase_flip(time, phase, q, -135.0)
+
+
+# wake-up
+
+def wake_record(envelope_tau, common_tau, release=1e-6, stop=4e-6):
+    time = np.arange(0.0, stop, 0.25e-9)
+    after = np.clip(time - release, 0.0, None)
+    envelope = np.where(time >= release, 0.1 * (1.0 - np.exp(-after / envelope_tau)), 0.0)
+    differential = envelope * np.sin(2 * np.pi * 40e6 * time)
+    common = np.where(time >= release, 0.9 - 0.1 * np.exp(-after / common_tau), 0.8)
+    return time, differential, common
+
+
+def test_wake_envelope_slower():
+    time, differential, common = wake_record(80e-9, 20e-9)
+    # 1 dB: 1 - exp(-t/tau) = 0.891, t = 2.216 tau
+    assert measure.wake_up(time, differential, common, 1e-6, 25e-9) == pytest.approx(177e-9, abs=26e-9)
+
+
+def test_wake_common_mode_slower():
+    time, differential, common = wake_record(20e-9, 200e-9)
+    # 20 mV of 100 mV: t = tau ln 5
+    assert measure.wake_up(time, differential, common, 1e-6, 25e-9) == pytest.approx(322e-9, abs=26e-9)
+
+
+def test_wake_never_settles_fails():
+    time, differential, common = wake_record(80e-9, 20e-9)
+    common = common + 0.05 * (time > 3.8e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.wake_up(time, differential, common, 1e-6, 25e-9)
+
+
+def test_wake_short_record_fails():
+    time, differential, common = wake_record(80e-9, 20e-9, stop=1.5e-6)
+    with pytest.raises(measure.MeasureError, match="periods after release"):
+        measure.wake_up(time, differential, common, 1e-6, 25e-9)
+
+
+# lowpass from its band-edge phases
+
+def lowpass_phase_deg(f, f0, q):
+    x = f / f0
+    return -math.degrees(math.atan2(x / q, 1.0 - x * x))
+
+
+@pytest.mark.parametrize("f0, q", [(40e6, 10.0), (39.2e6, 8.5), (41.0e6, 12.0)])
+def test_lowpass_from_phases(f0, q):
+    f1, f2 = 38.05e6, 42.05e6
+    got_f0, got_q = measure.lowpass_from_phases(f1, lowpass_phase_deg(f1, f0, q), f2, lowpass_phase_deg(f2, f0, q))
+    assert got_f0 == pytest.approx(f0, rel=1e-6)
+    assert got_q == pytest.approx(q, rel=1e-6)
+
+
+def test_lowpass_lock_point():
+    f0, q = measure.lowpass_from_phases(38.05e6, -45.0, 42.05e6, -135.0)
+    assert f0 == pytest.approx(40.0e6, rel=1e-4)
+    assert q == pytest.approx(40.0e6 / 4.0e6, rel=1e-3)
+
+
+def test_lowpass_swapped_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass_from_phases(38.05e6, -135.0, 42.05e6, -45.0)
+
+
+def test_lowpass_phase_out_of_range_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass_from_phases(38.05e6, 45.0, 42.05e6, -135.0)
+
+
+def test_fundamental_phase_and_amplitude():
+    time = np.arange(0.0, 1e-6, 0.1e-9)
+    signal = 0.09 * np.cos(2 * np.pi * 38.05e6 * time - math.radians(50.0)) + 0.02 * np.cos(2 * np.pi * 3 * 38.05e6 * time)
+    value = measure.fundamental(time, signal, 38.05e6, 0.9e-6, 8)
+    assert abs(value) == pytest.approx(0.09, rel=1e-3)
+    assert math.degrees(np.angle(value)) == pytest.approx(-50.0, abs=0.05)
+
+
+def test_fundamental_outside_record_fails():
+    time = np.arange(0.0, 1e-7, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, np.sin(time), 38.05e6, 0.9e-6, 8)
