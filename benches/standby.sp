@@ -55,6 +55,7 @@ rifn if_n inn 100
 
 .control
 set num_threads=1
+option klu bypass=1
 save i(vvdda)
 tran 0.1n 1u 0 100p
 meas tran idda avg i(vvdda) from=0.5u to=1u

@@ -38,6 +38,10 @@ set num_threads=1
 * @SETTINGS@
 
 * LP against XP at both band edges, Table I applied as the controller does
+* vectors made before the first analysis live in the const plot and survive every reset
+let codes = vector(5)
+let point = 0
+let code = 0
 if mode = 0
   let fc = fcode_start
   let qc = qcode_start
@@ -45,23 +49,23 @@ if mode = 0
   let last_up = -1
   let steps = 0
   let locked = 0
-  while steps < 160
+  while steps lt 160
     alterparam fcode = $&fc
     alterparam qcode = $&qc
     reset
-    ac lin 2 38.05e6 42.05e6
+    ac lin 3 38.05e6 42.05e6
     let h = (v(xdut.lpp) - v(xdut.lpn)) / (v(xdut.xp) - v(xdut.xn))
     let p = 180 / pi * ph(h)
     let p1 = p[0]
-    let p2 = p[1]
-    if p1 > 0
+    let p2 = p[2]
+    if p1 gt 0
       let p1 = p1 - 360
     end
-    if p2 > 0
+    if p2 gt 0
       let p2 = p2 - 360
     end
-    let a = p1 < -45
-    let b = p2 < -135
+    let a = p1 lt -45
+    let b = p2 lt -135
     let loop = a ne b
     let up = a
     echo "search fcode $&fc qcode $&qc phase1 $&p1 phase2 $&p2"
@@ -88,16 +92,16 @@ if mode = 0
         let qc = qc - 1
       end
     end
-    if fc < 0
+    if fc lt 0
       break
     end
-    if fc > 127
+    if fc gt 127
       break
     end
-    if qc < 0
+    if qc lt 0
       break
     end
-    if qc > 127
+    if qc gt 127
       break
     end
     let steps = steps + 1
@@ -107,22 +111,22 @@ if mode = 0
   echo "search_qcode = $&qc"
 
   * f0 around the lock code and at both ends of the range
-  let codes = vector(5)
   let codes[0] = fc - 1
   let codes[1] = fc
   let codes[2] = fc + 1
   let codes[3] = 0
   let codes[4] = 127
-  let index = 0
-  while index < 5
-    let code = codes[index]
+  let point = 0
+  while point lt 5
+    let code = codes[point]
     alterparam fcode = $&code
     alterparam qcode = $&qc
     reset
     ac dec 400 10e6 160e6
     let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-    wrdata ac_f$&code h
-    let index = index + 1
+    set codename = "$&code"
+    wrdata ac_f$codename h
+    let point = point + 1
   end
 end
 

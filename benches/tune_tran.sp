@@ -6,10 +6,14 @@ RODQF tune bench, transient: the macro locks with the controller in d_cosim
 .param period_lo = {1/38.05e6}
 .param period_hi = {1/42.05e6}
 .param edge = 100p
+* Only REF_LO is needed before the first window (2.1 us after reset), so the other
+* three start a whole number of their periods late (1.9 us), which saves CPU time.
+.param late_lo = {72*period_lo}
+.param late_hi = {80*period_hi}
 vsrclo srclo 0 pulse(0 {vdd_digital} {period_lo/2} {edge} {edge} {period_lo/2-edge} {period_lo})
-vsrchi srchi 0 pulse(0 {vdd_digital} {period_hi/2} {edge} {edge} {period_hi/2-edge} {period_hi})
-vsrclo45 srclo45 0 pulse(0 {vdd_digital} {period_lo/2+period_lo/8} {edge} {edge} {period_lo/2-edge} {period_lo})
-vsrchi135 srchi135 0 pulse(0 {vdd_digital} {period_hi/2+3*period_hi/8} {edge} {edge} {period_hi/2-edge} {period_hi})
+vsrchi srchi 0 pulse(0 {vdd_digital} {late_hi+period_hi/2} {edge} {edge} {period_hi/2-edge} {period_hi})
+vsrclo45 srclo45 0 pulse(0 {vdd_digital} {late_lo+period_lo/2+period_lo/8} {edge} {edge} {period_lo/2-edge} {period_lo})
+vsrchi135 srchi135 0 pulse(0 {vdd_digital} {late_hi+period_hi/2+3*period_hi/8} {edge} {edge} {period_hi/2-edge} {period_hi})
 xreflo srclo 0 0 vbench vbench ref_lo sky130_fd_sc_hd__buf_4
 xrefhi srchi 0 0 vbench vbench ref_hi sky130_fd_sc_hd__buf_4
 xreflo45 srclo45 0 0 vbench vbench ref_lo_m45 sky130_fd_sc_hd__buf_4
@@ -35,45 +39,53 @@ actrl [d_ref_lo d_reset_n d_pd d_tune d_phase]
 adrive [d_sel d_tuning d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_lock]
 + [c_sel c_tuning c_f0 c_f1 c_f2 c_f3 c_f4 c_f5 c_f6 c_q0 c_q1 c_q2 c_q3 c_q4 c_q5 c_q6 lock] to_volts
 
-* the controller's output cells drive the macro's control pins
+* the controller's output cells drive the macro's control pins; the static code bits
+* come through 1 kohm, which keeps the bench light
 xbsel c_sel 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
 xbtuning c_tuning 0 0 vddd vddd tuning sky130_fd_sc_hd__buf_2
-xbf0 c_f0 0 0 vddd vddd f0 sky130_fd_sc_hd__buf_2
-xbf1 c_f1 0 0 vddd vddd f1 sky130_fd_sc_hd__buf_2
-xbf2 c_f2 0 0 vddd vddd f2 sky130_fd_sc_hd__buf_2
-xbf3 c_f3 0 0 vddd vddd f3 sky130_fd_sc_hd__buf_2
-xbf4 c_f4 0 0 vddd vddd f4 sky130_fd_sc_hd__buf_2
-xbf5 c_f5 0 0 vddd vddd f5 sky130_fd_sc_hd__buf_2
-xbf6 c_f6 0 0 vddd vddd f6 sky130_fd_sc_hd__buf_2
-xbq0 c_q0 0 0 vddd vddd q0 sky130_fd_sc_hd__buf_2
-xbq1 c_q1 0 0 vddd vddd q1 sky130_fd_sc_hd__buf_2
-xbq2 c_q2 0 0 vddd vddd q2 sky130_fd_sc_hd__buf_2
-xbq3 c_q3 0 0 vddd vddd q3 sky130_fd_sc_hd__buf_2
-xbq4 c_q4 0 0 vddd vddd q4 sky130_fd_sc_hd__buf_2
-xbq5 c_q5 0 0 vddd vddd q5 sky130_fd_sc_hd__buf_2
-xbq6 c_q6 0 0 vddd vddd q6 sky130_fd_sc_hd__buf_2
+rf0 c_f0 f0 1k
+rf1 c_f1 f1 1k
+rf2 c_f2 f2 1k
+rf3 c_f3 f3 1k
+rf4 c_f4 f4 1k
+rf5 c_f5 f5 1k
+rf6 c_f6 f6 1k
+rq0 c_q0 q0 1k
+rq1 c_q1 q1 1k
+rq2 c_q2 q2 1k
+rq3 c_q3 q3 1k
+rq4 c_q4 q4 1k
+rq5 c_q5 q5 1k
+rq6 c_q6 q6 1k
 
 * time in us as a node, for the stop condition
 vclock clock_us 0 pwl(0 0 100u 100)
 
 .control
 set num_threads=1
+option klu bypass=1
 * @SETTINGS@
 save v(lock) v(sel) v(tuning) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(clock_us) i(vvdda) i(vvddd)
 
 * run to LOCK, then on through one more update's windows at the held codes
 stop when v(lock) > 0.8
-tran 0.1n $&stop_time 0 50p
-if v(lock)[length(time) - 1] > 0.8
-  let extra = time[length(time) - 1] * 1e6 + 0.83
-  echo "lock_seen_us = $&time[length(time) - 1]"
+tran 0.25n $&stop_time 0 0.5n
+let last = length(time) - 1
+let lock_end = v(lock)[last]
+if lock_end gt 0.8
+  let lock_seen_us = time[last] * 1e6
+  let extra = lock_seen_us + 0.83
+  echo "lock_seen_us = $&lock_seen_us"
   delete all
   stop when v(clock_us) > $&extra
   resume
 end
-linearize 0.25n
-wrdata tran.dat v(lock) v(sel) v(tuning) v(xdut.lpp)-v(xdut.lpn) v(xdut.xp)-v(xdut.xn) i(vvdda) i(vvddd)
+let lp = v(xdut.lpp) - v(xdut.lpn)
+let xp = v(xdut.xp) - v(xdut.xn)
+let idda = i(vvdda)
+let iddd = i(vvddd)
+wrdata tran.dat v(lock) v(sel) v(tuning) lp xp idda iddd
 let fsum = v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
 let qsum = v(q0) + 2*v(q1) + 4*v(q2) + 8*v(q3) + 16*v(q4) + 32*v(q5) + 64*v(q6)
 wrdata codes.dat fsum qsum

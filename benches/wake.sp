@@ -38,9 +38,9 @@ rifn if_n inn 100
 
 .control
 set num_threads=1
+option klu bypass=1
 save v(outp) v(outn)
-tran 0.1n 3.2u 0 50p
-linearize 0.25n
+tran 0.25n 3.2u 0 0.25n
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 wrdata wake.dat differential common

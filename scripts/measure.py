@@ -138,10 +138,11 @@ def lowpass_from_phases(f1, phase1_deg, f2, phase2_deg):
 
 # phase at which PHASE flips
 
-def phase_flip(time, phase_deg, q, reference_deg, settle_s=0.0, spread_deg=1.0):
+def phase_flip(time, phase_deg, q, reference_deg, settle_s=0.0, spread_deg=2.0):
     """Phase (minus reference_deg) at which the DFF output q changes level while phase_deg sweeps.
 
     Transitions within spread_deg of each other count as one decision, whose point is their middle.
+    Returns the error and the spread of the transitions.
     """
     time = np.asarray(time, dtype=float)
     phase_deg = np.asarray(phase_deg, dtype=float)
@@ -163,7 +164,7 @@ def phase_flip(time, phase_deg, q, reference_deg, settle_s=0.0, spread_deg=1.0):
         points.append(phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index]))
     if max(points) - min(points) > spread_deg:
         raise MeasureError(f"PHASE flips {len(points)} times over {max(points) - min(points):.2f} degrees")
-    return 0.5 * (max(points) + min(points)) - reference_deg
+    return 0.5 * (max(points) + min(points)) - reference_deg, max(points) - min(points)
 
 
 # wake-up
@@ -231,7 +232,9 @@ def main(argv=None):
             print(f"gain_db = {result['gain_db']:.4f}")
         elif args.what == "phase-flip":
             time, (phase, q) = read_wrdata(args.file, 2)
-            print(f"error_deg = {phase_flip(time, phase, q, args.reference, args.settle):.4f}")
+            error, spread = phase_flip(time, phase, q, args.reference, args.settle)
+            print(f"error_deg = {error:.4f}")
+            print(f"flip_spread_deg = {spread:.4f}")
         else:
             time, (differential, common) = read_wrdata(args.file, 2)
             print(f"time_us = {wake_up(time, differential, common, args.release, args.period) * 1e6:.4f}")

@@ -50,12 +50,12 @@ def write_deck(folder, template, name, params, settings):
 def ngspice(folder, deck, minutes):
     log = deck.with_suffix(".log")
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             timeout=60 * minutes)
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck.name}: ngspice ran over {minutes} minutes") from None
-    log.write_text(run.stdout + run.stderr)
-    bad = [line for line in (run.stdout + run.stderr).splitlines()
+    log.write_text(run.stdout)
+    bad = [line for line in run.stdout.splitlines()
            if re.search(r"\berror\b|timestep too small|singular matrix|no such vector", line, re.IGNORECASE)
            and "warning" not in line.lower()]
     if run.returncode != 0 or bad:
@@ -98,6 +98,10 @@ def compile_controller(folder, fcode, qcode):
 def transient(folder, vdd, vdd_digital):
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {}, [f"let stop_time = {STOP_S}"])
     ngspice(folder, deck, 20)
+    return analyse_transient(folder, vdd, vdd_digital)
+
+
+def analyse_transient(folder, vdd, vdd_digital):
     time, (lock, sel, tuning, lp, xp, idda, iddd) = measure.read_wrdata(folder / "tran.dat", 7)
     _, (fsum, qsum) = measure.read_wrdata(folder / "codes.dat", 2)
     high = vdd_digital / 2.0

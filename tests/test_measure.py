@@ -95,24 +95,32 @@ def flip_record(start_deg, stop_deg, flip_deg, high_before):
 
 def test_phase_flip_rising_sweep():
     time, phase, q = flip_record(-140.0, -130.0, -134.2, high_before=False)
-    assert measure.phase_flip(time, phase, q, -135.0) == pytest.approx(0.8, abs=0.01)
+    assert measure.phase_flip(time, phase, q, -135.0)[0] == pytest.approx(0.8, abs=0.01)
 
 
 def test_phase_flip_falling_sweep_other_sign():
     time, phase, q = flip_record(-130.0, -140.0, -136.0, high_before=True)
-    assert measure.phase_flip(time, phase, q, -135.0) == pytest.approx(-1.0, abs=0.01)
+    assert measure.phase_flip(time, phase, q, -135.0)[0] == pytest.approx(-1.0, abs=0.01)
 
 
 def test_phase_flip_settling_ignored():
     time, phase, q = flip_record(-140.0, -130.0, -133.0, high_before=False)
     q[:50] = 1.8
-    assert measure.phase_flip(time, phase, q, -135.0, settle_s=time[60]) == pytest.approx(2.0, abs=0.01)
+    assert measure.phase_flip(time, phase, q, -135.0, settle_s=time[60])[0] == pytest.approx(2.0, abs=0.01)
 
 
 def test_phase_flip_none_fails():
     time = np.linspace(0, 1e-6, 100)
     with pytest.raises(measure.MeasureError, match="never flips"):
         measure.phase_flip(time, np.linspace(-140, -130, 100), np.zeros(100), -135.0)
+
+
+def test_phase_flip_close_flips_give_their_middle():
+    time, phase, q = flip_record(-140.0, -130.0, -134.0, high_before=False)
+    q[(phase > -135.2) & (phase < -134.8)] = 1.8
+    error, spread = measure.phase_flip(time, phase, q, -135.0)
+    assert error == pytest.approx(0.4, abs=0.01)
+    assert spread == pytest.approx(1.2, abs=0.01)
 
 
 def test_phase_flip_chatter_fails():

@@ -1,0 +1,56 @@
+RODQF core common-mode rejection at 40 MHz
+.param vdd=1.8
+
+vdd vdda 0 {vdd}
+vcm vcmref 0 0.9
+vpd pd 0 0
+ib vdda ibias 10u
+vf vf 0 1.0
+vq vq 0 1.0
+
+* 200 ohm differential source, DM and CM drives
+vdm dm 0 dc 0 ac 1
+vcmac cm 0 dc 0 ac 0
+esp sp cm dm 0 0.5
+esn sn cm dm 0 -0.5
+rsp spa xp 100
+rsn sna xn 100
+esa spa vcmref sp 0 1
+esb sna vcmref sn 0 1
+
+xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ibias pd vdda 0 rodqf_core
+
+* next stage on BP, comparator input on LP
+xnext bpp bpn nop non vf varef anext varef 0 vdda 0 rodqf_ota_in
+vnop nop 0 0.9
+vnon non 0 0.9
+cbp bpp 0 50f
+cbn bpn 0 50f
+clp lpp 0 30f
+cln lpn 0 30f
+
+.include core_centre.inc
+
+.control
+set num_threads=1
+
+* DM, then CM, at 40 MHz
+ac lin 1 40e6 40e6
+let hdm = v(bpp) - v(bpn)
+let dm_db = 20*log10(real(abs(hdm)))
+set dm_db = "$&dm_db"
+alter vdm ac = 0
+alter vcmac ac = 1
+ac lin 1 40e6 40e6
+let hcm = v(bpp) - v(bpn)
+let cm_db = 20*log10(real(abs(hcm)))
+let rej = $dm_db - cm_db
+echo "dm_gain_db = $dm_db"
+echo "cm_to_dm_db = $&cm_db"
+if $found = 1
+  echo "rejection_db = $&rej"
+else
+  echo "centre search did not converge, so rejection_db is not printed"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met while building the first cut at the typical corner, with its cause and the fix.
+
+## Transconductors and core
+
+- **NMOS CMFB pair could not work.** Node A sits near 0.45 V at ss_cold, below the NMOS threshold, so an NMOS pair
+  comparing node A with VAREF was off. Fix: PMOS devices on the sense line and on VAREF, with the current
+  difference fed into node A (a current-mode CMFB). The CMFB needs no tail, so the core's bias input only ends in a
+  diode.
+- **Integrator losses too high.** PMOS loads at L = 0.5 um gave gm/gout of 30 to 35 (Q from the losses alone
+  about 16). Fix: L = 1 um.
+- **CM loop peaking near 20 MHz.** The node A pole near 65 MHz left the common-mode loop with negative phase
+  margin. Fix: larger CMFF copies, so that the diode is as large as a load.
+- **Series-unit degeneration added phase lead.** Stacking units in series to scale Gin and Gq added 2.6 to 6 degrees
+  of lead at 40 MHz. Fix: single units only; Gq is scaled by a split input finger.
+- **A slower node A in Gin made CMRR worse**, because the BP common mode then reached the G1 and G2 loads.
+  Reverted.
+- **CMRR across mismatch is short of the row** (mean minus 3 sigma of 12 to 23 dB against 30 dB). Sensitivity runs
+  put most of the spread of the CM-to-DM gain in Gin's single degeneration unit and its loads. With a
+  pseudo-differential Gin of exactly one unit a side no sizing closes it. Open: the row stays pending.
+
+## DACs and bias
+
+- **Forward-biased junction in power-down.** The servo's PMOS input pair has its well on the tail, and clamping the
+  amplifier output to VDDA in power-down forward-biased a drain junction (2.6 uA). Fix: the reference divider is
+  cut at the bottom and the output node clamped low behind a source switch.
+- **Power-down leakage of short PMOS.** L = 0.15 um PMOS leaked about 31 nA each at ff_hot (445 nA in all). Fix:
+  L = 0.35 um for logic and clamp PMOS.
+- **Slow VF on wake-up.** The servo output node had to slew down through the compensation capacitor before VF could
+  move (75 ns). Fix: it rests at 0 V in power-down, with a current-limited slew boost.
+- **Servo margin at ff_cold.** Code 0 gave 39 to 45 degrees, since the replica is near saturation there. Fix: a
+  larger nulling resistor and 10 kohm degeneration on the input pair.
+- **Switched tail current moved the offset.** Raising the servo tail with the code shifted its offset by 0.7 mV
+  and spoiled the steps at codes 32, 64 and 96. Fix: half of the compensation capacitor is switched on b6 instead.
+- **VF out of headroom at ss_hot.** With 20 uA at code 64, VF hit the rail above about code 105 at ss_hot and the
+  steps turned negative. Fix: a lower unit current.
+- **m= on kit devices shared one mismatch draw.** Fix: mult= equal to m=, so the kit scales the spread to the
+  group's area.
+- **Code range short of the tuning range, and off the core's lock point.** The first DAC spanned 2.47:1 with 17 uA
+  at code 64, while the core locks at 8.7 uA (ff_cold) to 17.6 uA (ss_hot) at the replica's 0.2 V, so the
+  typical and fast corners fell below code 0. The core's units run at about 60 mV, not the replica's 0.2 V, and gm
+  follows conductance less than proportionally. Fix: segments of 1.145 (2.97:1 in all) and 11 uA at code 64; the
+  Q DAC runs 8% more unit current, since Gq locks at a higher conductance per unit.
+
+## Controller and benches
+
+- **Clock edges counted twice in d_cosim.** An adc_bridge with separate low and high thresholds passes through the
+  unknown state on every edge, and Verilog counts 0 to x and x to 1 as two rising edges, so the settling counter
+  ran 8% fast. Fix: one threshold at half the supply.
+- **Icarus returns 1 from $isunknown on a concatenation** and takes an integer power for $pow with an integer
+  exponent. The controller bench uses a reduction XOR against x and real exponents.
+- **nutmeg reads < and > as redirection** inside .control, so comparisons wrote files named -45 and -135. Fix: lt
+  and gt. `ac lin 2` between two frequencies gave one point; the search uses three.
+- **Vectors made after an analysis are lost at the next reset.** The lock search keeps its code list in vectors
+  made before the first analysis.
+- **The lock transient was too slow** (2 minutes for 0.5 us at a 50 ps step limit). The edges of the references
+  set the step. Fix: KLU with device bypass, a 0.5 ns step limit, code bits through 1 kohm in place of 16 kit
+  buffers, and the references other than REF_LO started 1.9 us in.
