@@ -1,5 +1,4 @@
 RODQF core common-mode rejection at 40 MHz
-.param vdd=1.8
 
 vdd vdda 0 {vdd}
 vcm vcmref 0 0.9

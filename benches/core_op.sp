@@ -1,5 +1,4 @@
 RODQF core operating point at the centre setting
-.param vdd=1.8
 
 vdd vdda 0 {vdd}
 vcm vcmref 0 0.9

@@ -1,5 +1,4 @@
 RODQF transconductor excess phase at 40 MHz
-.param vdd=1.8
 
 vdd vdda 0 {vdd}
 vcm vcmref 0 0.9

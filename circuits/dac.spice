@@ -62,20 +62,21 @@ xnb low b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 * The output current is piecewise exponential. b6..b4 pick a segment s, and
 * every segment below s goes to the replica. Segment s itself is split by a
 * 16-unit divider under b3..b0, so each segment is 16 equal steps and the
-* segments grow by the same ratio (about 1.145). We chose this over a chain of
+* segments grow by the same ratio (about 1.17). We chose this over a chain of
 * switched mirrors because it is monotonic by construction and needs only one
 * mirror, so it wakes quickly. The price is a step that varies by 8% inside a
-* segment (about 0.8% to 0.9% in conductance).
+* segment (about 0.9% to 1.1% in conductance).
 *
 * Range and centre: ubase and useg0..useg7 are unit counts of the PMOS array.
 * Each segment is (ratio - 1) times the current below it, rounded, so code 0
-* is ubase units and code 127 about 2.97 ubase. ndiode sets the unit current
-* (10 uA / ndiode), so code 64 carries 10 uA * 100 / ndiode, 11 uA with 91.
-* The core's lock current runs from 8.7 uA (ff_cold) to 17.6 uA (ss_hot), and
-* 28 to 52 MHz at tt needs about 2.9:1, which sets the ratio and the centre.
+* is ubase units and code 127 about 3.5 ubase. ndiode sets the unit current
+* (10 uA / ndiode), so code 64 carries 10 uA * 108 / ndiode, 11.9 uA with 91.
+* Code 0 gives 27 MHz at tt, just under the 28 MHz of the tuning range, and
+* the slow corners need the top codes to reach 40 MHz at all, since the
+* servo copies the triode conductance but not the input devices' gm.
 * A higher top current leaves no headroom for VF at code 127 at ss_hot.
 .subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vout vdda vss
-+ ubase=58 useg0=8 useg1=10 useg2=11 useg3=13 useg4=14 useg5=17 useg6=19 useg7=22 ndiode=91
++ ubase=58 useg0=10 useg1=11 useg2=13 useg3=16 useg4=18 useg5=22 useg6=25 useg7=29 ndiode=91
 
 * Power-down polarity
 xipd1 pd pdb vdda vss rodqf_dac_inv

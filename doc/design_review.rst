@@ -101,3 +101,21 @@ Cases R1 to R13 come from the first round, S1 to S3 from the second.
      - Every TUNE rising edge clears LOCK, one seen during PD too. A tuning run needs TUNE to rise after PD
        has fallen.
      - tests/rtl/rodqf_ctrl_tb.sv (TUNE raised during PD)
+
+Changes from the plan
+---------------------
+
+The first cut departs from the plan in the places below. None of them has had a review round of its own yet.
+
+- The CMFB is current-mode: PMOS devices on the neighbour's node A and on VAREF steer current into node A.
+  An NMOS pair with a tail could not work, since node A sits near 0.45 V at ss_cold.
+- The VAREF replica half sits in the core beside the transconductors it copies, not in the bias block.
+- The input network turns each reference square into a triangle with an RC integrator, whose slope matches the
+  90 mV LP sine, so both comparators cross on nearly the same ramp. A square reference gave 210 ps (3.2 degrees)
+  of delay difference between the two paths.
+- The comparator is AC coupled twice, at its input and after a linear, degenerated first stage, so that the
+  second stage (20 um2 devices) sets the offset. Its input pair is 10 um2, which keeps the LP load near 55 fF a
+  side. The first stage is 0.17 GHz, not the 1.5 GHz of the budget; the slope matching of the references is what
+  makes that acceptable.
+- The DAC is piecewise exponential: eight segments growing by 1.145, each split in 16 equal steps. It is monotonic
+  by construction with one current mirror. The Q DAC is the same cell behind inverted bits.

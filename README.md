@@ -28,6 +28,27 @@ with the filter still tuned.
 
 RESULTS_TABLE
 
+## Ports
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSS | supply | analog supply (1.71 to 1.89 V) and ground |
+| VDDD | supply | controller supply, kept on in power-down |
+| INP, INN | in | IF input, AC coupled, from a 200 ohm differential source |
+| OUTP, OUTN | out | bandpass output at VCMREF into the next stage |
+| IREF | in | 10 uA bias reference |
+| REF_LO, REF_HI | in | 50% squares at 38.05 and 42.05 MHz; REF_LO also clocks the controller |
+| REF_LO_M45, REF_HI_M135 | in | -45 degree copy of REF_LO, -135 degree copy of REF_HI |
+| PD | in | 1 powers the analog blocks down; codes and LOCK are kept |
+| TUNE | in | a rising edge seen with PD low starts a tuning run, which goes on while TUNE is 1 |
+| RESET_N | in | 0 resets the controller: codes to 64, LOCK to 0 |
+| FCODE[6:0], QCODE[6:0] | out | held codes; a higher FCODE raises f0, a higher QCODE raises Q |
+| LOCK | out | 1 once the loop has locked since TUNE last rose |
+
+A tuning run needs TUNE to rise after PD has fallen. Every TUNE rising edge clears LOCK, one seen during PD
+too, and the first window starts no earlier than 2.1 us after PD fell. TUNE low or PD high returns the IF input
+at once, even with REF_LO stopped.
+
 ## Set-up
 
 The project needs `signoff` (the sign-off command; only SIGNOFF PASS, its last line, is signed off),
