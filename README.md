@@ -26,7 +26,35 @@ with the filter still tuned.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the CI run of this revision (`signoff run signoff/rodqf.toml`, SIGNOFF OPEN), all on schematics
+with estimated wire loads, with the controller's RTL in d_cosim. The core is not drawn yet, so the rows that the
+specification states on the extracted core are judged on its schematic here. Open rows are listed in
+signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| lock_tt, updates to LOCK from two codes off | at most 8 | 2 | | | | | met |
+| lock, updates to LOCK | at most 8 | 2 | no lock codes | 7 | 7 | 4 | open |
+| f0, tuned f0 error | within 2% | +0.76% | no figure | +0.28% | +1.95% | +0.74% | open |
+| q, tuned Q | 9.0 to 11.0 | 9.94 | no figure | 10.05 | 9.99 | 9.80 | open |
+| gain at f0 | within 1 dB | -0.16 dB | no figure | +0.26 dB | -0.77 dB | -0.49 dB | open |
+| power while tuning | at most 4.5 mW | 3.60 mW | | | | | met |
+| phase_error, mean and 3 sigma of 10 samples | within 3 deg | 3.09 | 2.20 | 3.00 | 3.96 (6 of 10) | 4.91 | open |
+| wake_up | at most 2 us | 0.50 us | 1.90 us | 1.55 us | 0.45 us | 0.48 us | met |
+| pd_current at ff_hot | at most 2 uA | | | | | 0.08 uA | met |
+| cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 22.9 dB | 15.2 dB | 12.7 dB | 11.9 dB | 9.8 dB | open |
+| loop_stability, worst phase margin | at least 45 deg | 58.1 | 36.2 | 61.2 | 15.5 | 57.0 | open |
+| bias_startup | at most 1 us | 0.17 us | 0.20 us | 0.18 us | 0.16 us | 0.16 us | met |
+| im3, stretch | at most -40 dBc | -33.4 | -24.1 | -32.9 | -28.0 | -37.0 | missed, gates nothing |
+| range_low, f0 at FCODE 0 | at most 28 MHz | 27.09 MHz | | | | | met |
+| range_high, f0 at FCODE 127 | at least 52 MHz | 57.33 MHz | | | | | met |
+| model, logic and flow rows | | | | | | | not built yet |
+
+At ss_cold the frequency DAC runs out of range: f0 reaches 39.9 MHz at FCODE 127, so the tune bench finds no
+lock codes there. At tt the loop locked on an FCODE reversal two updates in, with QCODE still two codes from the
+AC lock code. Each lock transient runs on one thread; in this run it took 4.8 minutes of wall time at tt, 7.1 at
+ff_hot, 10.1 at ss_hot and 10.9 at ff_cold, so the corners that lock late are over the 10 CPU minutes aimed
+at. The whole sign-off took 14 minutes on 8 cores.
 
 ## Ports
 

@@ -40,8 +40,35 @@ Each entry is a failure met while building the first cut at the typical corner, 
 - **Code range short of the tuning range, and off the core's lock point.** The first DAC spanned 2.47:1 with 17 uA
   at code 64, while the core locks at 8.7 uA (ff_cold) to 17.6 uA (ss_hot) at the replica's 0.2 V, so the
   typical and fast corners fell below code 0. The core's units run at about 60 mV, not the replica's 0.2 V, and gm
-  follows conductance less than proportionally. Fix: segments of 1.145 (2.97:1 in all) and 11 uA at code 64; the
-  Q DAC runs 8% more unit current, since Gq locks at a higher conductance per unit.
+  follows conductance less than proportionally. A first fix (2.97:1, 11 uA at code 64) covered 27.1 to 53.3 MHz
+  at tt, but the slow corners reached only 38 MHz at code 127, since the servo copies the triode conductance and
+  not the input devices' gm. Fix: segments of 1.17 (3.5:1 in all). ss_cold still ends at 39.9 MHz at code 127,
+  so it stays open; a 3% higher unit current is the next step, with 0.9 MHz left at tt's code 0.
+- **Servo ringing with the real load.** The servo was compensated for an estimated 3 pF on VF, while the core's
+  gates are under 1 pF, and the lower unit current of the range fix raised the plant's gain at low codes. The
+  loop bench with the real core gave -5.6 degrees at ff_cold and code 0. Doubling the replica made it worse
+  (-14.6 degrees). A 2.4 pF MIM load inside the DAC and 1.2 pF of Miller capacitance below code 64 bring it to
+  15.5 degrees at ff_cold and 58 degrees at tt. Still open.
+
+## Comparator and input network
+
+- **Output-stage skew.** The first output stage had 85 ps sigma of rise and fall skew from small mismatched
+  mirrors. Fix: a mirror-loaded pair and a high-threshold inverter (20 to 30 ps).
+- **Delay spread from PMOS sources near triode** in the first stage (20 ps sigma). Fix: L = 2 um (10 ps).
+- **Output-stage current with TUNING low** (420 uA through its input pair). Fix: both ends of the pair held at VDDA
+  and a NOR gate holding OUT low.
+- **Power-down leakage and toggling.** Minimum-length logic leaked 0.6 uA at ff_hot, and the running references
+  toggled the select logic in power-down. Fix: L = 0.5 um logic, a supply switch for the select logic, and the
+  select gated by TUNING.
+- **Short precharge pulse** (77 ns), because the NMOS timing capacitor sat in depletion. Fix: a PMOS capacitor.
+- **XP bias resistor made the network's phase depend on its load.** 40 kohm gave a main-against-replica
+  difference; 400 kohm and a precharged node bring it to about 0.15 degrees.
+- **Square references gave 210 ps (3.2 degrees) between the two paths.** Fix: an RC integrator turns each reference
+  into a triangle whose slope matches the LP sine.
+- **A 58 um2 input pair loaded LP with 200 fF a side** and shifted the replica network's phase by 4.5 degrees. Fix:
+  a 10 um2 pair and a second AC coupling after the first stage, so that the second stage sets the offset.
+- **The phase error is still over the row** at tt (3.09 degrees), and its mean moves to +2.1 to +2.3 degrees at
+  the fast corners, where the XP triangle is 38% larger. Open.
 
 ## Controller and benches
 
