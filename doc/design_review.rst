@@ -87,7 +87,7 @@ Cases R1 to R13 come from the first round, S1 to S3 from the second.
      - serious
      - DAC ratio and centre sized for the full range. The tune bench measures f0 at codes 0 and 127 and
        fails at the typical corner when they fall short.
-     - tune bench at tt
+     - tune bench at tt; rows range_low and range_high of the project's configuration
    * - S2
      - An unsynchronised TUNE fall or PD rise within the flip-flops' setup and hold window at an update
        could leave part of a code updated (63 to 0 instead of 63 or 64).
