@@ -106,7 +106,7 @@ module rodqf_ctrl_tb;
         cycles(400);
         check(tuning == 0 && fcode == f_before && qcode == q_before, "TUNE held through PD does not restart tuning");
 
-        // issue of a TUNE rise during PD: LOCK clears and no run starts
+        // TUNE rising during PD: LOCK clears and no run starts
         tune = 1'b0;
         cycles(10);
         pd = 1'b1;
