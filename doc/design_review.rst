@@ -112,7 +112,7 @@ The first cut departs from the plan in the places below. None of them has had a 
 - The VAREF replica half sits in the core beside the transconductors it copies, not in the bias block.
 - The input network turns each reference square into a triangle with an RC integrator, whose slope matches the
   90 mV LP sine, so both comparators cross on nearly the same ramp. A square reference gave 210 ps (3.2 degrees)
-  of delay difference between the two paths.
+  of delay difference between the two paths in the phase bench while designing.
 - The comparator is AC coupled twice, at its input and after a linear, degenerated first stage, so that the
   second stage (20 um2 devices) sets the offset. Its input pair is 10 um2, which keeps the LP load near 55 fF a
   side. The first stage is 0.17 GHz, not the 1.5 GHz of the budget; the slope matching of the references is what
