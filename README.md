@@ -54,7 +54,8 @@ At ss_cold the frequency DAC runs out of range: f0 reaches 39.9 MHz at FCODE 127
 lock codes there. At tt the loop locked on an FCODE reversal two updates in, with QCODE still two codes from the
 AC lock code. Each lock transient runs on one thread; in this run it took 4.8 minutes of wall time at tt, 7.1 at
 ff_hot, 10.1 at ss_hot and 10.9 at ff_cold, so the corners that lock late are over the 10 CPU minutes aimed
-at. The whole sign-off took 14 minutes on 8 cores.
+at. In a later run of the same revision the ff_cold transient ran past the bench's time-out, then 20 minutes
+(now 30), so its run times vary with the machine's load. The whole sign-off took 14 to 22 minutes on 8 cores.
 
 ## Ports
 
