@@ -83,7 +83,7 @@ Cases R1 to R13 come from the first round, S1 to S3 from the second.
      - make ota-phase at every corner
    * - S1
      - With 40 MHz at code 64 and gm following conductance less than proportionally, the code range gave
-       a square-law estimate of the review gave about 31 to 50.5 MHz against the 28 to 52 MHz of the tuning range, and no row saw it.
+       by the review's square-law estimate, about 31 to 50.5 MHz against the 28 to 52 MHz of the tuning range, and no row saw it.
      - serious
      - DAC ratio and centre sized for the full range. The tune bench measures f0 at codes 0 and 127 and
        fails at the typical corner when they fall short.
