@@ -161,7 +161,8 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     vdd = float(environment("SIGNOFF_VDD"))
     vdd_digital = float(environment("SIGNOFF_VDD_DIGITAL"))
-    (folder / "fixture.sp").write_text((ROOT / "benches/fixture.sp").read_text())
+    for name in ("fixture.sp", "codes.inc"):
+        (folder / name).write_text((ROOT / "benches" / name).read_text())
 
     fcode, qcode, step, f0_low, f0_high = search(folder, corner)
     print(f"search_fcode = {fcode}")

@@ -27,7 +27,7 @@ cbn bpn 0 50f
 clp lpp 0 30f
 cln lpn 0 30f
 
-.include core_centre.inc
+.include ../benches/core_centre.inc
 
 .control
 set num_threads=1

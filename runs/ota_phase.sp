@@ -50,7 +50,7 @@ vgqin gqin 0 dc 0.9 ac 0
 vgqop gqop 0 0.9
 vgqon gqon 0 0.9
 
-.include core_centre.inc
+.include ../benches/core_centre.inc
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while building the first cut, with its cause and the fix. The figures come from the
-block benches in benches/ (and from benches/loops.sp for the servo) run with `signoff sim` at the corner named,
+block runs in runs/ (and from benches/loops.sp for the servo) run with `signoff sim` at the corner named,
 while designing; the open items give the figures of the CI run in README.md.
 
 ## Transconductors and core
