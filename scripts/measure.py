@@ -54,42 +54,62 @@ def read_wrdata(path, vectors, complex_values=False):
 
 # bandpass from AC data
 
+def peak_fit(freq, response, peak):
+    """Peak gain and frequency of a bandpass from the samples around its highest one.
+
+    For a second-order bandpass, s/|H|^2 is a parabola in s = f^2, so a least-squares fit over the samples
+    within 1.5 dB of the highest one finds the true peak even when it falls between two grid points.
+    Returns the fitted polynomial (highest power first), the peak gain in dB and the peak frequency.
+    """
+    magnitude_db = 20.0 * np.log10(np.maximum(np.abs(response), 1e-30))
+    floor = magnitude_db[peak] - 1.5
+    low, high = peak, peak
+    while low > 0 and magnitude_db[low - 1] >= floor:
+        low -= 1
+    while high < freq.size - 1 and magnitude_db[high + 1] >= floor:
+        high += 1
+    low, high = min(low, peak - 1), max(high, peak + 1)
+    square = (freq[low:high + 1] / freq[peak]) ** 2
+    inverse = square / np.abs(response[low:high + 1]) ** 2
+    polynomial = np.polyfit(square, inverse, 2)
+    if polynomial[0] <= 0.0:
+        return None, magnitude_db[peak], freq[peak]
+    s_peak = math.sqrt(polynomial[2] / polynomial[0])
+    if not square[0] <= s_peak <= square[-1]:
+        return None, magnitude_db[peak], freq[peak]
+    gain = s_peak / np.polyval(polynomial, s_peak)
+    if gain <= 0.0:
+        return None, magnitude_db[peak], freq[peak]
+    return polynomial, 10.0 * math.log10(gain), freq[peak] * math.sqrt(s_peak)
+
+
 def biquad(freq, response):
-    """Centre frequency (phase zero crossing), Q (from the -3 dB points) and gain in dB of a bandpass."""
+    """Centre frequency, Q and gain in dB of a bandpass.
+
+    f0 is the geometric centre of the -3 dB edges, Q is f0 over the -3 dB bandwidth, and the gain is read at
+    f0. The -3 dB level is taken from a fit of the peak, so a peak between grid points does not widen the band.
+    """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if freq.size != response.size or freq.size < 3:
         raise MeasureError("frequency and response differ in length or are too short")
-    phase = np.unwrap(np.angle(response))
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise MeasureError("the response holds nan or inf")
     magnitude_db = 20.0 * np.log10(np.maximum(np.abs(response), 1e-30))
+    log_f = np.log(freq)
 
     peak = int(np.argmax(magnitude_db))
     if peak == 0 or peak == freq.size - 1:
         raise MeasureError("the response peaks at the edge of the sweep")
+    polynomial, peak_db, _ = peak_fit(freq, response, peak)
 
-    # a bandpass passes through zero phase (mod 360) at f0, falling
-    reference = phase[peak]
-    wrapped = phase - 2.0 * math.pi * round(reference / (2.0 * math.pi))
-    crossing = None
-    for index in range(max(peak - 5, 0), min(peak + 5, freq.size - 1)):
-        if wrapped[index] >= 0.0 > wrapped[index + 1]:
-            share = wrapped[index] / (wrapped[index] - wrapped[index + 1])
-            crossing = index, share
-            break
-    if crossing is None:
-        raise MeasureError("no falling zero-phase crossing near the peak: not a bandpass")
-    index, share = crossing
-    log_f = np.log(freq)
-    f0 = math.exp(log_f[index] + share * (log_f[index + 1] - log_f[index]))
-    gain_db = magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index])
-
-    level = gain_db - 10.0 * math.log10(2.0)
-    below = np.nonzero(magnitude_db[:index + 1] < level)[0]
-    above = np.nonzero(magnitude_db[index + 1:] < level)[0]
+    level = peak_db - 10.0 * math.log10(2.0)
+    below = np.nonzero(magnitude_db[:peak + 1] < level)[0]
+    above = np.nonzero(magnitude_db[peak:] < level)[0]
     if below.size == 0 or above.size == 0:
         raise MeasureError("the sweep does not reach both -3 dB points")
     low = below[-1]
-    high = index + 1 + above[0]
+    high = peak + above[0]
 
     def edge(a, b):
         share = (level - magnitude_db[a]) / (magnitude_db[b] - magnitude_db[a])
@@ -97,7 +117,22 @@ def biquad(freq, response):
 
     f_low = edge(low, low + 1)
     f_high = edge(high - 1, high)
-    return {"f0_hz": f0, "q": f0 / (f_high - f_low), "gain_db": gain_db}
+    f0 = math.sqrt(f_low * f_high)
+
+    # gain and phase at the centre
+    index = int(np.searchsorted(freq, f0)) - 1
+    share = (math.log(f0) - log_f[index]) / (log_f[index + 1] - log_f[index])
+    gain_db = magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index])
+    if polynomial is not None:
+        square = (f0 / freq[peak]) ** 2
+        fitted = square / np.polyval(polynomial, square)
+        if fitted > 0.0 and abs(10.0 * math.log10(fitted) - gain_db) < 0.5:
+            gain_db = 10.0 * math.log10(fitted)
+    phase = np.angle(response[index] + share * (response[index + 1] - response[index]), deg=True)
+    if abs(phase) > 60.0:
+        raise MeasureError(f"the phase at the centre is {phase:.1f} degrees: not a bandpass")
+    return {"f0_hz": f0, "q": f0 / (f_high - f_low), "gain_db": gain_db,
+            "f_low_hz": f_low, "f_high_hz": f_high, "phase_deg": phase}
 
 
 # lowpass phases at the band edges

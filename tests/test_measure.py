@@ -72,10 +72,68 @@ def test_biquad_from_file(tmp_path):
     assert result["q"] == pytest.approx(9.5, rel=5e-3)
 
 
-@pytest.mark.parametrize("name", ["ac_garbled.dat", "ac_wrong_columns.dat", "ac_unsorted.dat", "no_such_file.dat"])
-def test_bad_files_fail(name):
-    with pytest.raises(measure.MeasureError):
+def test_biquad_centre_not_zero_phase():
+    # 5 degrees of excess phase at f0 moves the zero-phase point 0.44% up, but not the -3 dB edges
+    freq = sweep()
+    delay = 5.0 / 360.0 / 40e6
+    result = measure.biquad(freq, bandpass(freq, 40e6, 10.0, 1.0) * np.exp(2j * np.pi * freq * delay))
+    assert result["f0_hz"] == pytest.approx(40e6, rel=2e-4)
+    assert result["q"] == pytest.approx(10.0, rel=5e-3)
+    assert result["phase_deg"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_biquad_centre_with_coupling_lead():
+    # a 1.4 MHz first-order high-pass, about 2 degrees of lead at f0 and a tilt of the magnitude
+    freq = sweep()
+    s = 2j * np.pi * freq
+    coupling = s / (s + 2 * np.pi * 1.4e6)
+    result = measure.biquad(freq, bandpass(freq, 40e6, 10.0, 1.0) * coupling)
+    assert result["f0_hz"] == pytest.approx(40e6, rel=5e-4)
+    assert result["gain_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_biquad_high_q_between_grid_points():
+    # the bench's grid of 400 points a decade, with f0 halfway between two points
+    grid = 10.0 ** (np.arange(0, 401) / 400.0) * 10e6
+    f0 = math.sqrt(grid[240] * grid[241])
+    result = measure.biquad(grid, bandpass(grid, f0, 23.0, 1.0))
+    assert result["q"] == pytest.approx(23.0, rel=3e-3)
+    assert result["f0_hz"] == pytest.approx(f0, rel=2e-4)
+    assert result["gain_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_biquad_nan_fails():
+    freq = sweep()
+    response = bandpass(freq, 40e6, 10.0, 1.0)
+    response[700] = np.nan
+    with pytest.raises(measure.MeasureError, match="nan or inf"):
+        measure.biquad(freq, response)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ac_garbled.dat", "not a row of numbers"),
+    ("ac_wrong_columns.dat", "4 columns, expected 3"),
+    ("ac_unsorted.dat", "not strictly increasing"),
+    ("ac_nan.dat", "holds nan or inf"),
+    ("ac_inf.dat", "holds nan or inf"),
+    ("ac_short.dat", "too few to measure"),
+    ("no_such_file.dat", "no such file"),
+])
+def test_bad_files_fail(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
         measure.read_wrdata(CASES / name, 1, complex_values=True)
+
+
+def test_own_x_axis_fails():
+    with pytest.raises(measure.MeasureError, match="vector 2 has its own x axis"):
+        measure.read_wrdata(CASES / "tran_own_axis.dat", 2)
+
+
+def test_two_vectors_read_in_order():
+    time, (first, second) = measure.read_wrdata(CASES / "tran_two.dat", 2)
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(first) == [0.1, 0.2, 0.3]
+    assert list(second) == [1.0, 2.0, 3.0]
 
 
 def test_command_line_fails_on_bad_file(capsys):
@@ -158,6 +216,21 @@ def test_wake_never_settles_fails():
     common = common + 0.05 * (time > 3.8e-6)
     with pytest.raises(measure.MeasureError, match="not settled"):
         measure.wake_up(time, differential, common, 1e-6, 25e-9)
+
+
+def test_wake_ring_back_counts():
+    # settled by about 180 ns, then out of the band from 0.5 to 0.6 us after release
+    time, differential, common = wake_record(80e-9, 20e-9)
+    after = time - 1e-6
+    differential = differential * np.where((after > 0.5e-6) & (after < 0.6e-6), 0.7, 1.0)
+    assert measure.wake_up(time, differential, common, 1e-6, 25e-9) == pytest.approx(0.6e-6, abs=26e-9)
+
+
+def test_wake_common_ring_back_counts():
+    time, differential, common = wake_record(80e-9, 20e-9)
+    after = time - 1e-6
+    common = common + 0.03 * ((after > 0.9e-6) & (after < 0.95e-6))
+    assert measure.wake_up(time, differential, common, 1e-6, 25e-9) == pytest.approx(0.95e-6, abs=26e-9)
 
 
 def test_wake_short_record_fails():
