@@ -5,6 +5,7 @@ at the held codes. Runs in $SIGNOFF_DIR with the corner's header and cells."""
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,10 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
-OFFSET = 2
+# start offsets from the AC lock codes; FCODE must end at least MOVED codes from its start
+F_OFFSET, Q_OFFSET, MOVED = 3, 2, 2
+# the side of the FCODE start alternates over the corners
+START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
 STOP_S = 13e-6
 # the tuning range must span 28 to 52 MHz at the typical corner
 RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
@@ -80,12 +84,16 @@ def search(folder, corner):
     deck = write_deck(folder, "tune_ac.sp", "search.cir", {"fcode": 64, "qcode": 64},
                       ["let mode = 0", "let fcode_start = 64", "let qcode_start = 64"])
     output = ngspice(folder, deck, 10)
-    if value(output, "search_locked") != 1:
-        raise BenchError("the AC search found no lock codes in range")
     fcode, qcode = int(value(output, "search_fcode")), int(value(output, "search_qcode"))
-    f0 = {code: biquad_file(folder / f"ac_f{code}")["f0_hz"] for code in (fcode - 1, fcode, fcode + 1, 0, 127)}
-    step = max(abs(f0[fcode + 1] / f0[fcode] - 1.0), abs(f0[fcode] / f0[fcode - 1] - 1.0)) * 100.0
-    return fcode, qcode, step, f0[0], f0[127]
+    # the deck writes the codes around the lock code, held one code inside the range
+    centre = min(max(fcode, 1), 126)
+    f0 = {code: biquad_file(folder / f"ac_f{code}")["f0_hz"] for code in (centre - 1, centre, centre + 1, 0, 127)}
+    print(f"f0_code0_mhz = {f0[0] / 1e6:.3f}")
+    print(f"f0_code127_mhz = {f0[127] / 1e6:.3f}")
+    if value(output, "search_locked") != 1:
+        raise BenchError(f"the AC search found no lock codes in range (it stopped at FCODE {fcode}, QCODE {qcode})")
+    steps = [abs(f0[code + 1] / f0[code] - 1.0) for code in (fcode - 1, fcode) if code in f0 and code + 1 in f0]
+    return fcode, qcode, max(steps) * 100.0, f0[0], f0[127]
 
 
 def compile_controller(folder, fcode, qcode):
@@ -97,8 +105,12 @@ def compile_controller(folder, fcode, qcode):
 
 def transient(folder, vdd, vdd_digital):
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {}, [f"let stop_time = {STOP_S}"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice(folder, deck, 20)
-    return analyse_transient(folder, vdd, vdd_digital)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = analyse_transient(folder, vdd, vdd_digital)
+    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result
 
 
 def analyse_transient(folder, vdd, vdd_digital):
@@ -135,7 +147,8 @@ def analyse_transient(folder, vdd, vdd_digital):
     phase1 = phase1 - 360.0 if phase1 > 0.0 else phase1
     phase2 = phase2 - 360.0 if phase2 > 0.0 else phase2
     f0_transient, q_transient = measure.lowpass_from_phases(F1, phase1, F2, phase2)
-    lp_amplitude = abs(measure.fundamental(time, lp, F1, a_end, 8))
+    lp_f1 = abs(measure.fundamental(time, lp, F1, a_end, 8))
+    lp_f2 = abs(measure.fundamental(time, lp, F2, b_end, 8))
 
     # power while tuning, both supplies
     tuning_on = tuning > high
@@ -147,7 +160,7 @@ def analyse_transient(folder, vdd, vdd_digital):
               vdd_digital * np.trapezoid(iddd[inside], time[inside])) / (time[inside][-1] - start)
     return {"updates": updates, "lock_time": lock_time, "fcode": fcode, "qcode": qcode,
             "f0_transient": f0_transient, "q_transient": q_transient, "phase1": phase1, "phase2": phase2,
-            "lp_amplitude": lp_amplitude, "power_w": power}
+            "lp_f1": lp_f1, "lp_f2": lp_f2, "power_w": power}
 
 
 def held(folder, fcode, qcode):
@@ -161,20 +174,20 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     vdd = float(environment("SIGNOFF_VDD"))
     vdd_digital = float(environment("SIGNOFF_VDD_DIGITAL"))
-    for name in ("fixture.sp", "codes.inc"):
+    for name in ("fixture.sp", "codes.inc", "lock_search.inc"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
 
     fcode, qcode, step, f0_low, f0_high = search(folder, corner)
     print(f"search_fcode = {fcode}")
     print(f"search_qcode = {qcode}")
     print(f"f0_step_pct = {step:.3f}")
-    print(f"f0_code0_mhz = {f0_low / 1e6:.3f}")
-    print(f"f0_code127_mhz = {f0_high / 1e6:.3f}")
 
-    # two codes off lock, above in one loop and below in the other, swapped at the fast corners
-    sign = -1 if corner.startswith("ff") else 1
-    start_f = min(max(fcode + sign * OFFSET, 0), 127)
-    start_q = min(max(qcode - sign * OFFSET, 0), 127)
+    # FCODE three codes off and QCODE two off, on opposite sides
+    side = START_SIDE.get(corner, 1)
+    start_f = fcode + side * F_OFFSET
+    start_q = qcode - side * Q_OFFSET
+    if not (0 <= start_f <= 127 and 0 <= start_q <= 127):
+        raise BenchError(f"the start codes {start_f} and {start_q} fall outside 0 to 127")
     print(f"start_fcode = {start_f}")
     print(f"start_qcode = {start_q}")
     compile_controller(folder, start_f, start_q)
@@ -185,7 +198,9 @@ def main():
     print(f"qcode_held = {result['qcode']}")
     if result["lock_time"] is not None:
         print(f"lock_us = {result['lock_time'] * 1e6:.3f}")
-    print(f"lp_amplitude_mv = {result['lp_amplitude'] * 1e3:.1f}")
+    print(f"lp_f1_mv = {result['lp_f1'] * 1e3:.1f}")
+    print(f"lp_f2_mv = {result['lp_f2'] * 1e3:.1f}")
+    print(f"lock_cpu_min = {result['cpu_s'] / 60.0:.2f}")
     print(f"phase_f1_deg = {result['phase1']:.2f}")
     print(f"phase_f2_deg = {result['phase2']:.2f}")
     print(f"f0_transient_mhz = {result['f0_transient'] / 1e6:.4f}")
@@ -198,6 +213,9 @@ def main():
     print(f"gain_db = {ac['gain_db']:.3f}")
     print(f"power_mw = {result['power_w'] * 1e3:.3f}")
 
+    if abs(result["fcode"] - start_f) < MOVED:
+        raise BenchError(f"FCODE held {result['fcode']}, less than {MOVED} codes from its start {start_f}: "
+                         "the loop did not move")
     if corner == "tt" and (f0_low > RANGE_LOW_HZ or f0_high < RANGE_HIGH_HZ):
         raise BenchError(f"the code range spans {f0_low / 1e6:.2f} to {f0_high / 1e6:.2f} MHz, "
                          f"short of {RANGE_LOW_HZ / 1e6:.0f} to {RANGE_HIGH_HZ / 1e6:.0f} MHz")

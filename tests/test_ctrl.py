@@ -17,4 +17,4 @@ def test_controller_sequences(tmp_path):
     assert summary, "the bench printed no summary"
     passed, failed = int(summary.group(1)), int(summary.group(2))
     assert failed == 0, run.stdout
-    assert passed >= 20
+    assert passed >= 35

@@ -13,6 +13,7 @@ module rodqf_ctrl_tb;
     logic [6:0] fcode, qcode;
 
     int failures = 0, checks = 0;
+    int q_far[4] = '{94, 34, 124, 4};
     int f_lock = 66, q_lock = 62;
     logic phase_frozen = 1'b0, phase_hold;
 
@@ -56,7 +57,48 @@ module rodqf_ctrl_tb;
         if (reset_n && $time > 0 && (^{fcode, qcode, lock, tuning, sel}) === 1'bx)
             check(0, "unknown output after reset");
 
+    // code moves of more than one step, counted while a case watches
+    int jumps = 0;
+    bit watch = 1'b0;
+    logic [6:0] f_seen, q_seen;
+    always @(fcode or qcode) begin
+        if (watch && (int'(fcode) - int'(f_seen) > 1 || int'(f_seen) - int'(fcode) > 1 ||
+                      int'(qcode) - int'(q_seen) > 1 || int'(q_seen) - int'(qcode) > 1))
+            jumps++;
+        f_seen = fcode;
+        q_seen = qcode;
+    end
+
+    task automatic restart(input int f_target, input int q_target);
+        f_lock = f_target;
+        q_lock = q_target;
+        tune = 1'b0;
+        reset_n = 1'b0;
+        #10 reset_n = 1'b1;
+        f_seen = fcode;
+        q_seen = qcode;
+        jumps = 0;
+        watch = 1'b1;
+        cycles(2);
+        tune = 1'b1;
+    endtask
+
+    // 80 updates of 32 cycles after the 80 settling cycles
+    task automatic run_to_rail(input int f_target, input int q_target, input bit frequency, input int rail,
+                               input string what);
+        restart(f_target, q_target);
+        cycles(80 + 80 * 32);
+        check((frequency ? fcode : qcode) == rail && jumps == 0,
+              $sformatf("%s: ends at %0d with %0d jumps", what, frequency ? fcode : qcode, jumps));
+        watch = 1'b0;
+    endtask
+
+    function automatic int distance(input logic [6:0] a, input logic [6:0] b);
+        return int'(a) > int'(b) ? int'(a) - int'(b) : int'(b) - int'(a);
+    endfunction
+
     int updates, rise_cycle, first_window_ns;
+    logic [6:0] f_at_lock, q_at_lock;
     logic [6:0] f_before, q_before;
     realtime pd_fell, tuning_rose;
 
@@ -165,6 +207,35 @@ module rodqf_ctrl_tb;
         end
         f_lock = 66;
 
+        // QCODE far from its lock code: LOCK rises with Q inside its dead band (five codes of 1% at
+        // 0.5% FCODE steps), and the codes at LOCK hold for 8 more updates
+        foreach (q_far[index]) begin
+            restart(66, q_far[index]);
+            fork
+                wait (lock == 1);
+                cycles(80 + 100 * 32);
+            join_any
+            disable fork;
+            check(lock == 1, $sformatf("LOCK rises with QCODE lock at %0d", q_far[index]));
+            f_at_lock = fcode;
+            q_at_lock = qcode;
+            check(distance(fcode, 7'(f_lock)) <= 1 && distance(qcode, 7'(q_lock)) <= 5,
+                  $sformatf("codes at LOCK %0d %0d near %0d %0d", fcode, qcode, f_lock, q_lock));
+            cycles(8 * 32);
+            check(distance(fcode, f_at_lock) <= 1 && distance(qcode, q_at_lock) <= 5 && jumps == 0,
+                  $sformatf("codes 8 updates after LOCK %0d %0d against %0d %0d", fcode, qcode,
+                            f_at_lock, q_at_lock));
+            watch = 1'b0;
+        end
+
+        // both counters run into both ends and saturate there
+        run_to_rail(-60, 64, 1'b1, 0, "FCODE into 0");
+        run_to_rail(200, 64, 1'b1, 127, "FCODE into 127");
+        run_to_rail(64, -60, 1'b0, 0, "QCODE into 0");
+        run_to_rail(64, 200, 1'b0, 127, "QCODE into 127");
+        f_lock = 66;
+        q_lock = 62;
+
         // RESET_N
         reset_n = 1'b0;
         #1;
@@ -177,7 +248,7 @@ module rodqf_ctrl_tb;
 
     // guard against a hang
     initial begin
-        #1000000;
+        #3000000;
         $display("FAIL: time-out");
         $display("%0d passed, %0d failed", checks - failures, failures + 1);
         $finish;
