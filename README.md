@@ -80,20 +80,33 @@ at once, even with REF_LO stopped.
 
 ## Set-up
 
-The project needs `signoff` (the sign-off command; only SIGNOFF PASS, its last line, is signed off),
-ngspice 45 with XSPICE d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, the sky130A PDK under
-$PDK_ROOT, GNU make and Python 3 with numpy and pytest.
+The project needs these tools:
+
+| Tool | Used for | Install |
+|---|---|---|
+| `signoff` | the sign-off command; only SIGNOFF PASS, its last line, is signed off | comes with the design machine (/usr/local/bin/signoff) |
+| ngspice 45 with XSPICE and d_cosim | every bench | built from source with `--enable-xspice --with-ngshared`; Debian's ngspice 44 package lacks the Icarus bridge we use |
+| Icarus Verilog 13 (iverilog, vvp and libvvp) | the controller in d_cosim and its own testbench | built from source (`sh autoconf.sh && ./configure && make install`); Debian's iverilog is 12 |
+| sky130A PDK under $PDK_ROOT | models, cells, Magic and KLayout set-up | the PDK as installed on the design machine (/opt/pdk) |
+| Magic 8.3, netgen 1.5, KLayout 0.30 | drawing the core, DRC, LVS and extraction | built from source, or `apt-get install netgen-lvs klayout` for the last two |
+| GNU make, Python 3 with numpy and pytest | runs and tests | `apt-get install make`, `python3 -m pip install numpy pytest` |
 
 Run the main job, the lock bench at the typical corner:
 
     make tune
 
+It takes several minutes, most of them in the lock transient (the controller's RTL in d_cosim around the
+transistor macro), and prints its figures at the end. Its progress shows in the run folder
+build/signoff/rodqf.sim.tune/spec/tune/tt/: search.log appears when the lock-code search has ended, tran.log when
+the lock transient has ended and held.log when the AC run at the held codes has ended. command.log holds the
+figures and any error.
+
 Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off (every bench at every corner, a few minutes on 8 cores), and
-`.ci/run` does all of it as CI does. Open items are listed in signoff/pending.
+`make signoff` runs the whole sign-off of both configurations (every bench at every corner), and `.ci/run`
+does all of it as CI does, in about 30 minutes on 8 cores. Open items are listed in signoff/pending.
 
 ## Layout of the repository
 
