@@ -46,12 +46,4 @@ xoff6 ain pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 p
 xoff7 aq pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xoff8 varef pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* estimated wire loads
-cw1 bpp vss 15f
-cw2 bpn vss 15f
-cw3 lpp vss 15f
-cw4 lpn vss 15f
-cw5 a1 vss 10f
-cw6 a2 vss 10f
-cw7 varef vss 10f
 .ends
