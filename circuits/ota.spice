@@ -6,50 +6,82 @@
 
 .subckt rodqf_ota inp inn outp outn vtune asense aown varef vbn vdda vss
 
+* Each slice is one 0.8/0.5 finger over its own 1/1 unit, so the source node
+* stays a short local wire. A shared source node across a slice row carried
+* about 40 fF of wiring, which doubled the lead that the source node gives.
+
 * p input, 10 slices
-xmp outn inp sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=10 as=1.392 ad=1.16 ps=13.08 pd=10.9
-xdp0 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp1 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp2 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp3 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp4 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp5 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp6 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp7 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp8 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp9 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp0 outn inp sp0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp0 sp0 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp1 outn inp sp1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp1 sp1 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp2 outn inp sp2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp2 sp2 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp3 outn inp sp3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp3 sp3 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp4 outn inp sp4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp4 sp4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp5 outn inp sp5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp5 sp5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp6 outn inp sp6 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp6 sp6 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp7 outn inp sp7 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp7 sp7 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp8 outn inp sp8 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp8 sp8 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp9 outn inp sp9 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdp9 sp9 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * n input, 10 slices
-xmn outp inn sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=10 as=1.392 ad=1.16 ps=13.08 pd=10.9
-xdn0 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn1 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn2 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn3 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn4 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn5 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn6 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn7 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn8 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn9 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn0 outp inn sn0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn0 sn0 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn1 outp inn sn1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn1 sn1 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn2 outp inn sn2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn2 sn2 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn3 outp inn sn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn3 sn3 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn4 outp inn sn4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn4 sn4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn5 outp inn sn5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn5 sn5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn6 outp inn sn6 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn6 sn6 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn7 outp inn sn7 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn7 sn7 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn8 outp inn sn8 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn8 sn8 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmn9 outp inn sn9 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdn9 sn9 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * CMFF copies, 6 slices a side
 * The copies and the node A diode are 1.2 times a side's input and load, which
 * puts the node A pole above 100 MHz. With smaller copies the CM loop peaked
 * near 20 MHz. An even count lets the copies sit common-centroid.
-xcp aown inp scp vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 nf=6 as=0.928 ad=0.696 ps=8.72 pd=6.54
-xdcp0 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcp1 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcp2 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcp3 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcp4 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcp5 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcn aown inn scn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 nf=6 as=0.928 ad=0.696 ps=8.72 pd=6.54
-xdcn0 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcn1 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcn2 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcn3 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcn4 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdcn5 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp0 aown inp scp0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp0 scp0 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp1 aown inp scp1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp1 scp1 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp2 aown inp scp2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp2 scp2 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp3 aown inp scp3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp3 scp3 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp4 aown inp scp4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp4 scp4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp5 aown inp scp5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcp5 scp5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn0 aown inn scn0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn0 scn0 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn1 aown inn scn1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn1 scn1 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn2 aown inn scn2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn2 scn2 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn3 aown inn scn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn3 scn3 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn4 aown inn scn4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn4 scn4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn5 aown inn scn5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdcn5 scn5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * node A and loads, 5/1 for each slice of current
 * L = 1 keeps gm/gout above 45 at ff_hot.

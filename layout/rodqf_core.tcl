@@ -7,12 +7,18 @@ cd build/layout
 cellname rename (UNNAMED) rodqf_core
 edit
 
-# Every device is a single finger with its own guard ring. A row holds one
-# kind of device (NMOS or PMOS) with the rings 0.3 um apart, so that the
-# NMOS implants and the PMOS n-wells of neighbours merge. Each row has a
-# channel of metal2 tracks above it for the sources and drains and one below
-# it for the gates and the ring ties, reached by metal1 straps. Every net has
-# a metal3 spine at the left, where its tracks end on a via.
+# Every device is a single finger with its own guard ring, its gate contact
+# on one side and its source and drain strips on the other. Devices sit in
+# rows of one polarity, centred on a fixed pitch, with the rings 0.3 um apart
+# so that the implants and the n-wells of neighbours merge. A row may be
+# flipped, so that its sources and drains face down.
+#
+# Between two rows lies a channel of metal2 tracks, reached from the devices
+# by metal1 straps. The lower row's tracks sit in the lower half, the upper
+# row's in the upper half. A net that lives only in one channel (the source
+# node of a slice, between its finger and its unit) is a short segment in the
+# middle of the channel. Shared nets end on metal3 spines at the left, and
+# other nets on short spines at the right of their block.
 
 proc u {x} {expr {int(round($x / 0.005))}}
 
@@ -35,8 +41,16 @@ proc selected_bbox {type llx lly urx ury} {
     return $b
 }
 
+proc new_child {before} {
+    foreach child [cellname list children rodqf_core] {
+        if {[lsearch $before $child] < 0} {return $child}
+    }
+}
+
 # device cells
 # Each distinct device is generated once, measured and then placed by getcell.
+# Its geometry is kept as the x of the source, drain and gate straps, the y
+# where they leave the device, and the ring's box.
 proc device_cell {kind w l} {
     global cells geometry
     set key "$kind $w $l"
@@ -45,43 +59,35 @@ proc device_cell {kind w l} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 generated w $w l $l nf 1 \
         topc 0 botc 1 guard 1
-    set name ""
-    foreach child [cellname list children rodqf_core] {
-        if {[lsearch $before $child] < 0} {set name $child}
-    }
+    set name [new_child $before]
     select cell generated
     delete
 
     load $name
     select top cell
-    set cell_box [box values]
-    lassign $cell_box cx0 cy0 cx1 cy1
+    lassign [box values] cx0 cy0 cx1 cy1
     if {$kind eq "nfet"} {set diff ndiff; set tap psubdiff} else {set diff pdiff; set tap nsubdiff}
     lassign [selected_bbox $diff $cx0 $cy0 $cx1 $cy1] dx0 dy0 dx1 dy1
-    set left [selected_bbox metal1 $cx0 $dy0 0 $cy1]
-    set right [selected_bbox metal1 0 $dy0 $cx1 $cy1]
-    set gate [selected_bbox metal1 $cx0 $cy0 $cx1 [expr {$dy0 - 1}]]
+    lassign [selected_bbox metal1 $cx0 $dy0 0 $cy1] lx0 ly0 lx1 ly1
+    lassign [selected_bbox metal1 0 $dy0 $cx1 $cy1] qx0 qy0 qx1 qy1
+    lassign [selected_bbox metal1 $cx0 $cy0 $cx1 [expr {$dy0 - 1}]] gx0 gy0 gx1 gy1
     set ring [selected_bbox $tap $cx0 $cy0 $cx1 $cy1]
     load rodqf_core
     edit
 
     set cells($key) $name
-    set geometry($name) [list $left $right $gate $ring]
+    set geometry($name) [list [expr {($lx0 + $lx1) / 2}] [expr {($qx0 + $qx1) / 2}] \
+        [expr {($gx0 + $gx1) / 2}] $ly1 $gy0 $ring]
     return $name
 }
 
 # rows
-# A device is {name drain gate source}, the body being the row's rail.
+# A device is {name left gate right}: the nets on its left strip, its gate and
+# its right strip. The body is the row's rail. Rows are listed top down.
 set rows {}
-set gap [u 0.3]
-set channel_margin [u 0.8]
-set track_pitch [u 0.8]
-set track_width [u 0.3]
-set strap_width [u 0.23]
-
-proc add_row {kind w l devices} {
-    global rows
-    lappend rows [list $kind $w $l $devices]
+proc add_row {kind w l devices {flip 0} {pitch 0}} {
+    global rows block
+    lappend rows [list $kind $w $l $devices $flip $pitch $block]
 }
 
 # mirror a half row, so every kind of device in it shares one centroid
@@ -89,184 +95,343 @@ proc mirrored {half} {
     return [concat $half [lreverse $half]]
 }
 
-# the four terminals of one kind of slice element, by pattern letter
+# name each device of a pattern; a letter maps to {left gate right}, and
+# nets holding % get the device's count within its letter
 proc expand {pattern table prefix} {
     set out {}
-    set count 0
     foreach letter $pattern {
-        set nets [dict get $table $letter]
-        lappend out [concat [list "${prefix}_${letter}$count"] $nets]
-        incr count
+        if {![info exists count($letter)]} {set count($letter) 0}
+        set nets [string map [list % $count($letter)] [dict get $table $letter]]
+        lappend out [concat [list "${prefix}_$letter$count($letter)"] $nets]
+        incr count($letter)
     }
     return $out
 }
 
 # transconductors
-# Nets: inp inn outp outn vtune asense aown varef, local nets get the prefix.
+# Each slice's unit sits straight above its finger in a flipped row, so the
+# source node between them is a short jog.
 proc ota_main {p inp inn outp outn vtune asense aown} {
-    set in_half {cp p n p n cn p n cp n p cn n p cp cn}
-    add_row nfet 0.8 0.5 [expand [mirrored $in_half] [dict create \
-        p [list $outn $inp ${p}_sp] n [list $outp $inn ${p}_sn] \
-        cp [list $aown $inp ${p}_scp] cn [list $aown $inn ${p}_scn]] $p]
-    add_row nfet 1 1 [expand [mirrored $in_half] [dict create \
-        p [list ${p}_sp $vtune vss] n [list ${p}_sn $vtune vss] \
-        cp [list ${p}_scp $vtune vss] cn [list ${p}_scn $vtune vss]] ${p}_unit]
-    set load_half {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
-    add_row pfet 5 1 [expand [mirrored $load_half] [dict create \
-        a [list $aown $aown vdda] lp [list $outp $aown vdda] ln [list $outn $aown vdda] \
-        fs [list $aown $asense vdda] fr [list ${p}_fr varef vdda]] $p]
+    set half {cp p n p n cn p n cp n p cn n p cp cn}
+    set pitch [u 2.9]
+    add_row nfet 1 1 [expand [mirrored $half] [dict create \
+        p [list vss $vtune ${p}_sp%] n [list vss $vtune ${p}_sn%] \
+        cp [list vss $vtune ${p}_scp%] cn [list vss $vtune ${p}_scn%]] ${p}_unit] 1 $pitch
+    add_row nfet 0.8 0.5 [expand [mirrored $half] [dict create \
+        p [list $outn $inp ${p}_sp%] n [list $outp $inn ${p}_sn%] \
+        cp [list $aown $inp ${p}_scp%] cn [list $aown $inn ${p}_scn%]] $p] 0 $pitch
+    set loads {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
+    add_row pfet 5 1 [expand [mirrored $loads] [dict create \
+        a [list vdda $aown $aown] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
+        fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
     add_row nfet 4 1 [expand {fd fm} [dict create \
-        fd [list ${p}_fr ${p}_fr vss] fm [list $aown ${p}_fr vss]] $p]
+        fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
 
 proc ota_cmfb {p asense aown} {
     add_row pfet 2.5 1 [expand {fs fr fr fs} [dict create \
-        fs [list $aown $asense vdda] fr [list ${p}_fr varef vdda]] $p]
+        fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
     add_row nfet 2 1 [expand {fd fm} [dict create \
-        fd [list ${p}_fr ${p}_fr vss] fm [list $aown ${p}_fr vss]] $p]
+        fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
 
 # Gin: XP/XN to BP, a tenth of G1
-add_row nfet 0.42 0.5 [expand {cp p n cn cn n p cp} [dict create \
-    p {bpn xp gin_sp} n {bpp xn gin_sn} cp {ain xp gin_scp} cn {ain xn gin_scn}] gin]
+set block gin
 add_row nfet 1 1 [expand {cp p n cn} [dict create \
-    p {gin_sp vf vss} n {gin_sn vf vss} cp {gin_scp vf vss} cn {gin_scn vf vss}] gin_unit]
+    p {vss vf gin_sp} n {vss vf gin_sn} cp {vss vf gin_scp} cn {vss vf gin_scn}] gin_unit] 1 [u 4.8]
+add_row nfet 0.42 0.5 [expand {cp p n cn cn n p cp} [dict create \
+    p {bpn xp gin_sp} n {bpp xn gin_sn} cp {ain xp gin_scp} cn {ain xn gin_scn}] gin] 0 [u 2.4]
 add_row pfet 5 2 [expand {a lp ln a a ln lp a} [dict create \
-    a {ain ain vdda} lp {bpp ain vdda} ln {bpn ain vdda}] gin]
+    a {vdda ain ain} lp {vdda ain bpp} ln {vdda ain bpn}] gin]
 ota_cmfb gin a1 ain
 
 # Gq: BP to BP on VQ
-set gq_table [dict create mp {bpn bpn gq_sp} mn {bpp bpp gq_sn} cp {aq bpn gq_sp} cn {aq bpp gq_sn}]
-add_row nfet 0.5 0.5 [expand {mp mn mn mp} $gq_table gq]
-add_row nfet 0.42 0.5 [expand {cp cn cn cp} $gq_table gq_copy]
-add_row nfet 1 1 [expand {p n} [dict create p {gq_sp vq vss} n {gq_sn vq vss}] gq_unit]
-add_row pfet 3.5 2 [expand {lp ln ln lp} [dict create lp {bpp aq vdda} ln {bpn aq vdda}] gq]
-add_row pfet 2.95 2 [expand {a a a a} [dict create a {aq aq vdda}] gq_diode]
+set block gq
+# The copy halves are 0.42 wide against 0.5 for the main ones; the fifth
+# element of a device sets its own width within the row.
+add_row nfet 1 1 [expand {p n} [dict create p {vss vq gq_sp} n {vss vq gq_sn}] gq_unit] 1 [u 9.6]
+add_row nfet 0.5 0.5 [expand {cp mp mn cn cn mn mp cp} [dict create \
+    mp {bpn bpn gq_sp} mn {bpp bpp gq_sn} cp {aq bpn gq_sp 0.42} cn {aq bpp gq_sn 0.42}] gq] 0 [u 2.4]
+add_row pfet 3.5 2 [expand {lp ln ln lp} [dict create lp {vdda aq bpp} ln {vdda aq bpn}] gq]
+add_row pfet 2.95 2 [expand {a a a a} [dict create a {vdda aq aq}] gq_diode]
 ota_cmfb gq a1 aq
 
-# G1: BP to LP, and G2: LP to BP with its inputs swapped
-ota_main g1 bpp bpn lpp lpn vf a2 a1
+# G2: LP to BP with its inputs swapped, and G1: BP to LP
+set block g2
 ota_main g2 lpn lpp bpp bpn vf a1 a2
+set block g1
+ota_main g1 bpp bpn lpp lpn vf a2 a1
 
 # VAREF replica, IBIAS diode and power-down
+set block misc
+add_row nfet 1 1 {{rep_d vss vf rep_s}} 1
 add_row nfet 0.8 0.5 {{rep_m varef vcmref rep_s}}
-add_row nfet 1 1 {{rep_d rep_s vf vss}}
-add_row pfet 5 1 {{rep_a varef varef vdda}}
-add_row nfet 4 2 {{bias_d ibias ibias vss}}
-add_row nfet 0.5 0.15 {{pd_n pdb pd vss} {off_vf vf pd vss} {off_vq vq pd vss} {off_ib ibias pd vss}}
-add_row pfet 1 0.15 {{pd_p pdb pd vdda}}
-add_row pfet 0.5 0.15 {{off_a1 a1 pdb vdda} {off_a2 a2 pdb vdda} {off_ain ain pdb vdda} \
-    {off_aq aq pdb vdda} {off_varef varef pdb vdda}}
+add_row pfet 5 1 {{rep_a vdda varef varef}}
+add_row nfet 4 2 {{bias_d vss ibias ibias}}
+add_row nfet 0.5 0.15 {{pd_n vss pd pdb} {off_vf vss pd vf} {off_vq vss pd vq} {off_ib vss pd ibias}}
+add_row pfet 1 0.15 {{pd_p vdda pd pdb}}
+add_row pfet 0.5 0.15 {{off_a1 vdda pdb a1} {off_a2 vdda pdb a2} {off_ain vdda pdb ain} \
+    {off_aq vdda pdb aq} {off_varef vdda pdb varef}}
 
-# spines
-# vss sits next to the capacitor array, whose bottom plates join it in metal3.
-set ports {xp xn bpp bpn lpp lpn vf vq vcmref varef ibias pd vdda vss}
-set nets {vss}
-foreach row $rows {
-    foreach device [lindex $row 3] {
-        foreach net [lrange $device 1 3] {
-            if {[lsearch $nets $net] < 0} {lappend nets $net}
+set gap [u 0.3]
+set track_pitch [u 1.4]
+set track_width [u 0.2]
+set strap_width [u 0.23]
+set channel_margin [u 0.8]
+
+# placement
+# Devices are centred on the row's pitch, so that a flipped unit row lines
+# up with its finger row. Terminals are {up|down net x y}.
+set x0 [u 100]
+set placed {}
+foreach row [lreverse $rows] {
+    lassign $row kind w l devices flip pitch block
+    set name [device_cell $kind $w $l]
+    lassign $geometry($name) left_x right_x gate_x strip_y gate_y ring
+    lassign $ring rx0 ry0 rx1 ry1
+    if {$pitch == 0} {set pitch [expr {$rx1 - $rx0 + $gap}]}
+    set terminals {}
+    set names {}
+    set k 0
+    foreach device $devices {
+        lassign $device instance left_net gate_net right_net own_w
+        if {$own_w ne ""} {set name [device_cell $kind $own_w $l]} else {set name [device_cell $kind $w $l]}
+        lappend names $name
+        lassign $geometry($name) left_x right_x gate_x strip_y gate_y
+        set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
+        if {$flip} {
+            lappend terminals [list down $left_net [expr {$cx + $left_x}] [expr {-$strip_y}]]
+            lappend terminals [list down $right_net [expr {$cx + $right_x}] [expr {-$strip_y}]]
+            lappend terminals [list up $gate_net [expr {$cx + $gate_x}] [expr {-$gate_y}]]
+        } else {
+            lappend terminals [list up $left_net [expr {$cx + $left_x}] $strip_y]
+            lappend terminals [list up $right_net [expr {$cx + $right_x}] $strip_y]
+            lappend terminals [list down $gate_net [expr {$cx + $gate_x}] $gate_y]
         }
+        incr k
+    }
+    set width [expr {$k * $pitch}]
+    if {![info exists block_width($block)] || $width > $block_width($block)} {
+        set block_width($block) $width
+    }
+    lappend placed [list $names $flip $pitch $devices $terminals $ring $kind $block]
+}
+
+# net use, to find the nets that live in one channel only
+foreach row $placed {
+    foreach terminal [lindex $row 4] {
+        set net [lindex $terminal 1]
+        if {![info exists uses($net)]} {set uses($net) 0}
+        incr uses($net)
     }
 }
-if {[lsearch $nets vdda] < 0} {lappend nets vdda}
-set spine_pitch [u 1.0]
+
+# spines
+# Shared nets run on metal3 spines at the left, vss first so that the
+# capacitor bottom plates join it. Quiet nets sit between the signal pairs as
+# shields, and XP/XN stay far from BP, because a femtofarad of unequal
+# coupling from XP to BP moves Gin's phase by about half a degree.
+set ports {xp xn bpp bpn lpp lpn vf vq vcmref varef ibias pd vdda vss}
+set shared {vss vdda bpp bpn vf lpp lpn vq a1 a2 ain aq varef vcmref ibias pd xp xn}
+set spine_pitch [u 1.5]
 set spine_width [u 0.4]
-set spine_x0 [u 60]
+set spine_x0 [expr {$x0 - [llength $shared] * $spine_pitch - [u 3]}]
 set index 0
-foreach net $nets {
+foreach net $shared {
     set spine($net) [expr {$spine_x0 + $index * $spine_pitch}]
     incr index
 }
-set device_x0 [expr {$spine_x0 + $index * $spine_pitch + [u 3]}]
 
-# placement and wiring, bottom row first
+# rows and channels, bottom up
+# Each row carries its ring ties on the gate side and sends the rest of its
+# terminals to the channel on that side.
+proc draw_channel {lower upper y_name} {
+    global track_pitch track_width strap_width channel_margin spine shared uses span
+    upvar $y_name y
+    set lower_terms {}
+    set upper_terms {}
+    foreach t $lower {if {[lindex $t 0] eq "up"} {lappend lower_terms $t}}
+    foreach t $upper {if {[lindex $t 0] eq "down"} {lappend upper_terms $t}}
+
+    # jogs: nets whose every terminal is in this channel
+    foreach t [concat $lower_terms $upper_terms] {
+        lassign $t direction net x
+        if {![info exists seen($net)]} {set seen($net) 0}
+        incr seen($net)
+        if {![info exists low($net)] || $x < $low($net)} {set low($net) $x}
+        if {![info exists high($net)] || $x > $high($net)} {set high($net) $x}
+    }
+    set jogs {}
+    foreach net [array names seen] {
+        if {$seen($net) == $uses($net) && [lsearch $shared $net] < 0} {lappend jogs $net}
+    }
+    set jogs [lsort -command [list compare_low [array get low]] $jogs]
+    set levels {}
+    foreach net $jogs {
+        set placed 0
+        for {set i 0} {$i < [llength $levels]} {incr i} {
+            if {[lindex $levels $i] + [u 1] < $low($net)} {
+                lset levels $i $high($net)
+                set level($net) $i
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            set level($net) [llength $levels]
+            lappend levels $high($net)
+        }
+    }
+
+    # tracks: lower row's nets, the jog levels, then the upper row's nets
+    set y [expr {$y + $channel_margin}]
+    set lower_nets {}
+    foreach t $lower_terms {
+        set net [lindex $t 1]
+        if {[lsearch $jogs $net] < 0 && [lsearch $lower_nets $net] < 0} {lappend lower_nets $net}
+    }
+    foreach net $lower_nets {set track_lower($net) $y; set y [expr {$y + $track_pitch}]}
+    set jog_y $y
+    set y [expr {$y + [llength $levels] * $track_pitch}]
+    set upper_nets {}
+    foreach t $upper_terms {
+        set net [lindex $t 1]
+        if {[lsearch $jogs $net] < 0 && [lsearch $upper_nets $net] < 0} {lappend upper_nets $net}
+    }
+    foreach net $upper_nets {set track_upper($net) $y; set y [expr {$y + $track_pitch}]}
+    set y [expr {$y - $track_pitch + $channel_margin}]
+
+    return [list $jogs [array get level] $jog_y [array get track_lower] [array get track_upper]]
+}
+
+proc compare_low {lows a b} {
+    set d [expr {[dict get $lows $a] - [dict get $lows $b]}]
+    return [expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}]
+}
+
+proc draw_straps {terms tracks_name jogs level_name jog_y} {
+    global track_pitch track_width strap_width spine shared span reach start
+    upvar $tracks_name track $level_name level
+    foreach t $terms {
+        lassign $t direction net x y
+        if {[lsearch $jogs $net] >= 0} {
+            set ty [expr {$jog_y + $level($net) * $track_pitch}]
+        } else {
+            set ty $track($net)
+        }
+        set h [expr {$strap_width / 2}]
+        if {$ty > $y} {
+            rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] $ty
+        } else {
+            rect metal1 [expr {$x - $h}] $ty [expr {$x + $h}] $y
+        }
+        contact via1 $x $ty [u 0.32]
+        set key "$net $ty"
+        if {![info exists reach($key)] || $reach($key) < $x} {set reach($key) $x}
+        if {![info exists start($key)] || $start($key) > $x} {set start($key) $x}
+    }
+}
+
 set y [u 2]
-foreach row [lreverse $rows] {
-    lassign $row kind w l devices
-    set name [device_cell $kind $w $l]
-    lassign $geometry($name) left right gate ring
+set lower {}
+set index 0
+foreach row $placed {
+    lassign $row names flip pitch devices terminals ring kind block
     lassign $ring rx0 ry0 rx1 ry1
     if {$kind eq "nfet"} {set rail vss} else {set rail vdda}
 
-    # channel below: gates and ring ties
-    set below {}
+    # ring ties at the gate side
+    set ties {}
+    set k 0
     foreach device $devices {
-        set net [lindex $device 2]
-        if {[lsearch $below $net] < 0} {lappend below $net}
-    }
-    if {[lsearch $below $rail] < 0} {lappend below $rail}
-    set y [expr {$y + $channel_margin}]
-    array unset gate_track
-    foreach net $below {
-        set gate_track($net) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set y [expr {$y + $channel_margin}]
-
-    # devices
-    set x $device_x0
-    set row_base $y
-    set terminals {}
-    foreach device $devices {
-        lassign $device instance drain gatenet source
-        set ox [expr {$x - $rx0}]
-        set oy [expr {$row_base - $ry0}]
-        box values $ox $oy $ox $oy
-        getcell $name child 0 0 parent $ox $oy
-        identify $instance
-        lassign $left lx0 ly0 lx1 ly1
-        lassign $right qx0 qy0 qx1 qy1
-        lassign $gate gx0 gy0 gx1 gy1
-        lappend terminals [list up $source [expr {$ox + ($lx0 + $lx1) / 2}] [expr {$oy + $ly1}]]
-        lappend terminals [list up $drain [expr {$ox + ($qx0 + $qx1) / 2}] [expr {$oy + $qy1}]]
-        lappend terminals [list down $gatenet [expr {$ox + ($gx0 + $gx1) / 2}] [expr {$oy + $gy0}]]
-        # ring tie at the lower left corner of the ring
-        set tx [expr {$ox + $rx0 + [u 0.3]}]
-        set ty [expr {$oy + $ry0 + [u 0.085]}]
-        contact viali $tx $ty [u 0.26]
-        lappend terminals [list down $rail $tx $ty]
-        set x [expr {$x + ($rx1 - $rx0) + $gap}]
-    }
-    set row_top [expr {$row_base + ($ry1 - $ry0)}]
-
-    # channel above: sources and drains
-    set above {}
-    foreach device $devices {
-        foreach net [list [lindex $device 1] [lindex $device 3]] {
-            if {[lsearch $above $net] < 0} {lappend above $net}
-        }
-    }
-    set y [expr {$row_top + $channel_margin}]
-    array unset sd_track
-    foreach net $above {
-        set sd_track($net) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set y [expr {$y + $channel_margin}]
-
-    # straps, vias and tracks
-    array unset reach
-    foreach terminal $terminals {
-        lassign $terminal direction net tx ty
-        if {$direction eq "up"} {set ty1 $sd_track($net); set key "u $net"} else {set ty1 $gate_track($net); set key "d $net"}
-        set h [expr {$strap_width / 2}]
-        if {$ty1 > $ty} {
-            rect metal1 [expr {$tx - $h}] $ty [expr {$tx + $h}] $ty1
+        set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
+        if {$flip} {
+            lappend ties [list up $rail [expr {$cx + $rx0 + [u 0.3]}] [expr {-$ry0 - [u 0.085]}]]
         } else {
-            rect metal1 [expr {$tx - $h}] $ty1 [expr {$tx + $h}] $ty
+            lappend ties [list down $rail [expr {$cx + $rx0 + [u 0.3]}] [expr {$ry0 + [u 0.085]}]]
         }
-        contact via1 $tx $ty1 [u 0.32]
-        if {![info exists reach($key)] || $reach($key) < $tx} {set reach($key) $tx}
+        incr k
     }
+    set terminals [concat $terminals $ties]
+
+    # the channel below this row, then the row itself
+    set channel [draw_channel $lower $terminals y]
+    set base $y
+    if {$flip} {set origin [expr {$base + $ry1}]} else {set origin [expr {$base - $ry0}]}
+    set k 0
+    foreach device $devices {
+        set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
+        box values $cx $origin $cx $origin
+        set name [lindex $names $k]
+        if {$flip} {
+            getcell $name v child 0 0 parent $cx $origin
+        } else {
+            getcell $name child 0 0 parent $cx $origin
+        }
+        identify [lindex $device 0]
+        incr k
+    }
+    foreach t $ties {
+        lassign $t direction net x ty
+        contact viali $x [expr {$origin + $ty}] [u 0.32]
+    }
+    set absolute {}
+    foreach t $terminals {
+        lassign $t direction net x ty
+        lappend absolute [list $direction $net $x [expr {$origin + $ty}]]
+    }
+
+    # straps of both rows into the channel below this row
+    lassign $channel jogs levels jog_y lower_tracks upper_tracks
+    array unset level
+    array set level $levels
+    array unset reach
+    array unset start
+    array unset track
+    array set track $lower_tracks
+    draw_straps [lsearch -all -inline -index 0 $lower up] track $jogs level $jog_y
+    array unset track
+    array set track $upper_tracks
+    draw_straps [lsearch -all -inline -index 0 $absolute down] track $jogs level $jog_y
     foreach key [array names reach] {
-        lassign $key side net
-        if {$side eq "u"} {set ty $sd_track($net)} else {set ty $gate_track($net)}
+        lassign $key net ty
         set h [expr {$track_width / 2}]
-        rect metal2 [expr {$spine($net) - $h}] [expr {$ty - $h}] [expr {$reach($key) + $h}] [expr {$ty + $h}]
+        if {[lsearch $jogs $net] >= 0} {
+            rect metal2 [expr {$start($key) - [u 0.16]}] [expr {$ty - $h}] [expr {$reach($key) + [u 0.16]}] [expr {$ty + $h}]
+            continue
+        }
+        if {![info exists spine($net)]} {
+            if {![info exists locals($block)]} {set locals($block) 0}
+            set spine($net) [expr {$x0 + $block_width($block) + [u 2] + $locals($block) * $spine_pitch}]
+            incr locals($block)
+        }
+        if {[lsearch $shared $net] >= 0} {
+            rect metal2 [expr {$spine($net) - $h}] [expr {$ty - $h}] [expr {$reach($key) + $h}] [expr {$ty + $h}]
+        } else {
+            rect metal2 [expr {$start($key) - $h}] [expr {$ty - $h}] [expr {$spine($net) + $h}] [expr {$ty + $h}]
+        }
         contact via2 $spine($net) $ty [u 0.4]
         lappend span($net) $ty
     }
+
+    set y [expr {$base + $ry1 - $ry0}]
+    set lower $absolute
+}
+
+# the channel above the top row
+set channel [draw_channel $lower {} y]
+lassign $channel jogs levels jog_y lower_tracks upper_tracks
+array unset reach
+array unset start
+array unset track
+array set track $lower_tracks
+draw_straps [lsearch -all -inline -index 0 $lower up] track $jogs level $jog_y
+foreach key [array names reach] {
+    lassign $key net ty
+    set h [expr {$track_width / 2}]
+    rect metal2 [expr {$spine($net) - $h}] [expr {$ty - $h}] [expr {$reach($key) + $h}] [expr {$ty + $h}]
+    contact via2 $spine($net) $ty [u 0.4]
+    lappend span($net) $ty
 }
 set top [expr {$y + [u 2]}]
 
@@ -277,9 +442,7 @@ set top [expr {$y + [u 2]}]
 box 0 0 0 0
 set before [cellname list children rodqf_core]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w 22.4 l 22.4
-foreach child [cellname list children rodqf_core] {
-    if {[lsearch $before $child] < 0} {set capcell $child}
-}
+set capcell [new_child $before]
 select cell generated
 delete
 load $capcell
@@ -290,48 +453,46 @@ load rodqf_core
 edit
 
 set cap_gap [u 1]
-set cap_left [u 2]
+set cap_right [expr {$spine(vss) - [u 8]}]
+set cap_left [expr {$cap_right - 2 * ($kx1 - $kx0)}]
 set cap_bottom [expr {($top - 2 * ($ky1 - $ky0) - $cap_gap) / 2}]
-set cap_right [expr {$cap_left + 2 * ($kx1 - $kx0)}]
 set cap_top [expr {$cap_bottom + 2 * ($ky1 - $ky0) + $cap_gap}]
 set exit_width [u 2]
-foreach {net column row level} {bpp 0 1 3 lpp 1 1 1 lpn 0 0 3 bpn 1 0 1} {
+foreach {net column cap_row lift} {bpp 0 1 2 lpp 1 1 1 lpn 0 0 2 bpn 1 0 1} {
     set ox [expr {$cap_left + $column * ($kx1 - $kx0) - $kx0}]
-    set oy [expr {$cap_bottom + $row * ($ky1 - $ky0 + $cap_gap) - $ky0}]
+    set oy [expr {$cap_bottom + $cap_row * ($ky1 - $ky0 + $cap_gap) - $ky0}]
     box values $ox $oy $ox $oy
     getcell $capcell child 0 0 parent $ox $oy
     identify cap_$net
     set ex [expr {$ox + ($px0 + $px1) / 2}]
     set h [expr {$exit_width / 2}]
-    if {$row == 1} {
-        set ey [expr {$cap_top + $level * [u 3]}]
+    if {$cap_row == 1} {
+        set ey [expr {$cap_top + $lift * [u 4]}]
         rect metal4 [expr {$ex - $h}] [expr {$oy + $py1 - $h}] [expr {$ex + $h}] [expr {$ey + $h}]
     } else {
-        set ey [expr {$cap_bottom - $level * [u 3]}]
+        set ey [expr {$cap_bottom - $lift * [u 4]}]
         rect metal4 [expr {$ex - $h}] [expr {$ey - $h}] [expr {$ex + $h}] [expr {$oy + $py0 + $h}]
     }
     rect metal4 [expr {$ex - $h}] [expr {$ey - $h}] [expr {$spine($net) + [u 0.3]}] [expr {$ey + $h}]
     contact via3 $spine($net) $ey [u 0.4]
     lappend span($net) $ey
 }
-rect metal3 $cap_left [expr {$cap_bottom + $ky1 - $ky0 - [u 0.1]}] $cap_right [expr {$cap_bottom + $ky1 - $ky0 + $cap_gap + [u 0.1]}]
+rect metal3 $cap_left [expr {$cap_bottom + $ky1 - $ky0 - [u 0.1]}] $cap_right \
+    [expr {$cap_bottom + $ky1 - $ky0 + $cap_gap + [u 0.1]}]
 rect metal3 [expr {$cap_right - [u 0.1]}] $cap_bottom [expr {$spine(vss) + $spine_width / 2}] $cap_top
 
-# spines, ports run to the top edge
-foreach net $nets {
-    set ys $span($net)
-    set y0 [tcl::mathfunc::min {*}$ys]
-    set y1 [tcl::mathfunc::max {*}$ys]
-    if {[lsearch $ports $net] >= 0} {set y1 $top}
+# spines, with the port labels at their upper ends
+foreach net [array names spine] {
+    set y0 [tcl::mathfunc::min {*}$span($net)]
+    set y1 [tcl::mathfunc::max {*}$span($net)]
     set h [expr {$spine_width / 2}]
-    rect metal3 [expr {$spine($net) - $h}] [expr {$y0 - $h}] [expr {$spine($net) + $h}] $y1
+    rect metal3 [expr {$spine($net) - $h}] [expr {$y0 - [u 0.5]}] [expr {$spine($net) + $h}] [expr {$y1 + [u 0.5]}]
 }
-
-# port labels on the spines at the top edge
 set order 1
 foreach net $ports {
     set h [expr {$spine_width / 2}]
-    box values [expr {$spine($net) - $h}] [expr {$top - [u 1]}] [expr {$spine($net) + $h}] $top
+    set y1 [tcl::mathfunc::max {*}$span($net)]
+    box values [expr {$spine($net) - $h}] [expr {$y1 - $h}] [expr {$spine($net) + $h}] [expr {$y1 + $h}]
     label $net c metal3
     port make $order
     incr order
