@@ -22,11 +22,13 @@ xrm varef vcmref rs vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps
 xrd rs vf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xra varef varef vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* integrating capacitors, 1 pF each, with parasitics and loads near 1.2 pF a node
-xcbp bpp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcbn bpn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xclp lpp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcln lpn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* integrating capacitors, near 1.2 pF a node with the wiring and the loads
+* The drawn BP wiring carries about 195 fF more than the LP wiring's 135 fF,
+* so the BP pair is the smaller one.
+xcbp bpp vss sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xcbn bpn vss sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xclp lpp vss sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+xcln lpn vss sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 
 * IBIAS termination
 * The current-mode CMFB needs no tail, so IBIAS only ends in this diode.

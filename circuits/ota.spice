@@ -103,23 +103,28 @@ xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8
 .subckt rodqf_ota_in inp inn outp outn vtune asense aown varef vbn vdda vss
 
 * a tenth of rodqf_ota, one slice a side
-* Each finger is two 0.42/0.5 halves, so that the p and n fingers and the
-* copies can sit common-centroid. The loads and the node A diode are built of
-* 5/2 halves for the same reason.
-xmp0 outn inp sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdp0 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn0 outp inn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmn1 outp inn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdn0 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Each side is two halves, a 0.42/0.5 finger over its own 0.5/1 unit, so that
+* the p and n fingers and the copies can sit common-centroid while each
+* source node stays a short local wire. The loads and the node A diode are
+* built of 5/2 halves for the same reason.
+xmp0 outn inp sp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp0 sp0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmp1 outn inp sp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp1 sp1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmn0 outp inn sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdn0 sn0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmn1 outp inn sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdn1 sn1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * CMFF copies, one slice a side
-xcp0 aown inp scp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcp1 aown inp scp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdcp0 scp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcn0 aown inn scn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcn1 aown inn scn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdcn0 scn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcp0 aown inp scp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdcp0 scp0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcp1 aown inp scp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdcp1 scp1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcn0 aown inn scn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdcn0 scn0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcn1 aown inn scn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdcn1 scn1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * node A and loads
 * L = 2 improves the load matching, which sets how much input CM becomes DM
@@ -144,22 +149,24 @@ xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4
 
 .subckt rodqf_ota_q inp inn outp outn vtune asense aown varef vbn vdda vss
 
-* one unit a side under a split input finger
+* a split input finger over one unit a side
 * The copy part shares the source, so only 1.0 of the 1.84 finger width reaches
 * the output. That puts Q = 10 near the middle of the VQ range once the
 * integrator losses are counted. Units in series would do the same, but their
-* inner nodes add about 2 degrees of phase lead at 40 MHz. Both parts are
-* halves, so that they can sit common-centroid.
-xmp0 outn inp sp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xmp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xcp0 aown inp sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcp1 aown inp sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdp0 sp vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn0 outp inn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xmn1 outp inn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xcn0 aown inn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcn1 aown inn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdn0 sn vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* inner nodes add about 2 degrees of phase lead at 40 MHz. Each side is two
+* halves over a 0.5/1 unit each, so that they can sit common-centroid.
+xmp0 outn inp sp0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcp0 aown inp sp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp0 sp0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmp1 outn inp sp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcp1 aown inp sp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp1 sp1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmn0 outp inn sn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcn0 aown inn sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdn0 sn0 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmn1 outp inn sn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcn1 aown inn sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdn1 sn1 vtune vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * node A and loads, in the ratio of one main part to both copy parts
 xa0 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=2.95 l=2 as=0.8555 ad=0.8555 ps=6.48 pd=6.48

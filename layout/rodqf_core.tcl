@@ -137,21 +137,23 @@ proc ota_cmfb {p asense aown} {
 
 # Gin: XP/XN to BP, a tenth of G1
 set block gin
-add_row nfet 1 1 [expand {cp p n cn} [dict create \
-    p {vss vf gin_sp} n {vss vf gin_sn} cp {vss vf gin_scp} cn {vss vf gin_scn}] gin_unit] 1 [u 4.8]
-add_row nfet 0.42 0.5 [expand {cp p n cn cn n p cp} [dict create \
-    p {bpn xp gin_sp} n {bpp xn gin_sn} cp {ain xp gin_scp} cn {ain xn gin_scn}] gin] 0 [u 2.4]
+set half {cp cn p n n p cn cp}
+add_row nfet 0.5 1 [expand $half [dict create \
+    p {vss vf gin_sp%} n {vss vf gin_sn%} cp {vss vf gin_scp%} cn {vss vf gin_scn%}] gin_unit] 1 [u 2.9]
+add_row nfet 0.42 0.5 [expand $half [dict create \
+    p {bpn xp gin_sp%} n {bpp xn gin_sn%} cp {ain xp gin_scp%} cn {ain xn gin_scn%}] gin] 0 [u 2.9]
 add_row pfet 5 2 [expand {a lp ln a a ln lp a} [dict create \
     a {vdda ain ain} lp {vdda ain bpp} ln {vdda ain bpn}] gin]
 ota_cmfb gin a1 ain
 
 # Gq: BP to BP on VQ
 set block gq
-# The copy halves are 0.42 wide against 0.5 for the main ones; the fifth
-# element of a device sets its own width within the row.
-add_row nfet 1 1 [expand {p n} [dict create p {vss vq gq_sp} n {vss vq gq_sn}] gq_unit] 1 [u 9.6]
+# Each main half and its copy half share a unit below them. The copy halves
+# are 0.42 wide against 0.5 for the main ones; the fifth element of a device
+# sets its own width within the row.
+add_row nfet 0.5 1 [expand {p n n p} [dict create p {vss vq gq_sp%} n {vss vq gq_sn%}] gq_unit] 1 [u 5.8]
 add_row nfet 0.5 0.5 [expand {cp mp mn cn cn mn mp cp} [dict create \
-    mp {bpn bpn gq_sp} mn {bpp bpp gq_sn} cp {aq bpn gq_sp 0.42} cn {aq bpp gq_sn 0.42}] gq] 0 [u 2.4]
+    mp {bpn bpn gq_sp%} mn {bpp bpp gq_sn%} cp {aq bpn gq_sp% 0.42} cn {aq bpp gq_sn% 0.42}] gq] 0 [u 2.9]
 add_row pfet 3.5 2 [expand {lp ln ln lp} [dict create lp {vdda aq bpp} ln {vdda aq bpn}] gq]
 add_row pfet 2.95 2 [expand {a a a a} [dict create a {vdda aq aq}] gq_diode]
 ota_cmfb gq a1 aq
@@ -174,10 +176,10 @@ add_row pfet 0.5 0.15 {{off_a1 vdda pdb a1} {off_a2 vdda pdb a2} {off_ain vdda p
     {off_aq vdda pdb aq} {off_varef vdda pdb varef}}
 
 set gap [u 0.3]
-set track_pitch [u 1.4]
+set track_pitch [u 0.7]
 set track_width [u 0.2]
-set strap_width [u 0.23]
-set channel_margin [u 0.8]
+set strap_width [u 0.17]
+set channel_margin [u 0.5]
 
 # placement
 # Devices are centred on the row's pitch, so that a flipped unit row lines
@@ -438,31 +440,39 @@ set top [expr {$y + [u 2]}]
 # integrating capacitors
 # A 2 x 2 array with each pair on a diagonal. The bottom plates join in metal3
 # and reach the vss spine, and each top plate leaves in metal4 above or below
-# the array and crosses the spines to its own.
-box 0 0 0 0
-set before [cellname list children rodqf_core]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w 22.4 l 22.4
-set capcell [new_child $before]
-select cell generated
-delete
-load $capcell
-select top cell
-lassign [box values] kx0 ky0 kx1 ky1
-lassign [selected_bbox metal4 $kx0 $ky0 [u 0] $ky1] px0 py0 px1 py1
-load rodqf_core
-edit
+# the array and crosses the spines to its own. The BP pair is smaller than
+# the LP pair by the difference in their wiring, so that both nodes keep
+# the capacitance that the schematic had with its wire estimate.
+foreach {net side} {bpp 20.1 bpn 20.1 lpp 20.85 lpn 20.85} {
+    box 0 0 0 0
+    set before [cellname list children rodqf_core]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w $side l $side
+    set capcell($net) [new_child $before]
+    select cell generated
+    delete
+    load $capcell($net)
+    select top cell
+    set capbox($net) [box values]
+    lassign $capbox($net) kx0 ky0 kx1 ky1
+    set plate($net) [selected_bbox metal4 $kx0 $ky0 [u 0] $ky1]
+    load rodqf_core
+    edit
+}
 
+set cell_size [u 26]
 set cap_gap [u 1]
 set cap_right [expr {$spine(vss) - [u 8]}]
-set cap_left [expr {$cap_right - 2 * ($kx1 - $kx0)}]
-set cap_bottom [expr {($top - 2 * ($ky1 - $ky0) - $cap_gap) / 2}]
-set cap_top [expr {$cap_bottom + 2 * ($ky1 - $ky0) + $cap_gap}]
+set cap_left [expr {$cap_right - 2 * $cell_size}]
+set cap_bottom [expr {($top - 2 * $cell_size - $cap_gap) / 2}]
+set cap_top [expr {$cap_bottom + 2 * $cell_size + $cap_gap}]
 set exit_width [u 2]
 foreach {net column cap_row lift} {bpp 0 1 2 lpp 1 1 1 lpn 0 0 2 bpn 1 0 1} {
-    set ox [expr {$cap_left + $column * ($kx1 - $kx0) - $kx0}]
-    set oy [expr {$cap_bottom + $cap_row * ($ky1 - $ky0 + $cap_gap) - $ky0}]
+    lassign $capbox($net) kx0 ky0 kx1 ky1
+    lassign $plate($net) px0 py0 px1 py1
+    set ox [expr {$cap_left + $column * $cell_size + $cell_size / 2}]
+    set oy [expr {$cap_bottom + $cap_row * ($cell_size + $cap_gap) + $cell_size / 2}]
     box values $ox $oy $ox $oy
-    getcell $capcell child 0 0 parent $ox $oy
+    getcell $capcell($net) child 0 0 parent $ox $oy
     identify cap_$net
     set ex [expr {$ox + ($px0 + $px1) / 2}]
     set h [expr {$exit_width / 2}]
@@ -477,8 +487,7 @@ foreach {net column cap_row lift} {bpp 0 1 2 lpp 1 1 1 lpn 0 0 2 bpn 1 0 1} {
     contact via3 $spine($net) $ey [u 0.4]
     lappend span($net) $ey
 }
-rect metal3 $cap_left [expr {$cap_bottom + $ky1 - $ky0 - [u 0.1]}] $cap_right \
-    [expr {$cap_bottom + $ky1 - $ky0 + $cap_gap + [u 0.1]}]
+rect metal3 $cap_left $cap_bottom $cap_right $cap_top
 rect metal3 [expr {$cap_right - [u 0.1]}] $cap_bottom [expr {$spine(vss) + $spine_width / 2}] $cap_top
 
 # spines, with the port labels at their upper ends
