@@ -292,7 +292,7 @@ proc draw_channel {lower upper y_name} {
         set net [lindex $t 1]
         if {[lsearch $jogs $net] < 0 && [lsearch $lower_nets $net] < 0} {lappend lower_nets $net}
     }
-    foreach net $lower_nets {set track_lower($net) $y; set y [expr {$y + $track_pitch}]}
+    foreach net [order_tracks $lower_nets 0] {set track_lower($net) $y; set y [expr {$y + $track_pitch}]}
     set jog_y $y
     set y [expr {$y + [llength $levels] * $track_pitch}]
     set upper_nets {}
@@ -300,10 +300,38 @@ proc draw_channel {lower upper y_name} {
         set net [lindex $t 1]
         if {[lsearch $jogs $net] < 0 && [lsearch $upper_nets $net] < 0} {lappend upper_nets $net}
     }
-    foreach net $upper_nets {set track_upper($net) $y; set y [expr {$y + $track_pitch}]}
+    foreach net [order_tracks $upper_nets 1] {set track_upper($net) $y; set y [expr {$y + $track_pitch}]}
     set y [expr {$y - $track_pitch + $channel_margin}]
 
     return [list $jogs [array get level] $jog_y [array get track_lower] [array get track_upper]]
+}
+
+# track order in one half of a channel
+# The p nets and the n nets of each pair sit mirrored about the other nets,
+# and the rails lie next to the middle of the channel, so that a CM signal on
+# XP/XN or on a node A couples equally into both sides of a pair.
+proc order_tracks {nets upper} {
+    set p {}
+    set n {}
+    set rails {}
+    set other {}
+    foreach net $nets {
+        switch -- $net {
+            lpp - bpp - xp {lappend p $net}
+            lpn - bpn - xn {lappend n $net}
+            vss - vdda {lappend rails $net}
+            default {lappend other $net}
+        }
+    }
+    set p [lsort -command pair_rank $p]
+    set n [lreverse [lsort -command pair_rank $n]]
+    if {$upper} {return [concat $rails $p $other $n]}
+    return [concat $p $other $n $rails]
+}
+
+proc pair_rank {a b} {
+    set rank {lpp 0 lpn 0 bpp 1 bpn 1 xp 2 xn 2}
+    return [expr {[dict get $rank $a] - [dict get $rank $b]}]
 }
 
 proc compare_low {lows a b} {
