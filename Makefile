@@ -5,9 +5,12 @@ RUNS := runs/blocks.toml
 BUILD := build
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all ctrl tune test signoff lock fcode-sweep input-thd dff-skew ota-phase runs clean
+.PHONY: all ctrl layout layout-picture tune test signoff lock fcode-sweep input-thd dff-skew ota-phase runs clean
 
-all: ctrl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+all: ctrl layout
 
 # controller for ngspice's d_cosim (simulation="ivlng")
 ctrl: $(BUILD)/ctrl/rodqf_ctrl.vvp
@@ -16,6 +19,17 @@ $(BUILD)/ctrl/rodqf_ctrl.vvp: rtl/rodqf_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# drawn core, GDS only; the picture in doc/ is rebuilt by hand
+layout: $(BUILD)/layout/rodqf_core.gds
+
+$(BUILD)/layout/rodqf_core.gds: layout/rodqf_core.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rodqf_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
+	test -s $@
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/rodqf_core.gds doc/rodqf_core.png
+
 # main job: the lock bench at the typical corner
 tune: ctrl
 	signoff sim $(CONFIG) tune --corner tt
@@ -23,8 +37,9 @@ tune: ctrl
 test: ctrl
 	python3 -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run $(CONFIG)
+	signoff run signoff/rodqf_core.toml
 
 lock:
 	signoff lock
