@@ -9,9 +9,9 @@ edit
 
 # Every device is a single finger with its own guard ring, its gate contact
 # on one side and its source and drain strips on the other. Devices sit in
-# rows of one polarity, centred on a fixed pitch, with the rings 0.3 um apart
-# so that the implants and the n-wells of neighbours merge. A row may be
-# flipped, so that its sources and drains face down.
+# rows of one polarity, centred on a fixed pitch, with the rings 0.3 um or
+# more apart so that the implants and the n-wells of neighbours merge. A row
+# may be flipped, so that its sources and drains face down.
 #
 # Between two rows lies a channel of metal2 tracks, reached from the devices
 # by metal1 straps. The lower row's tracks sit in the lower half, the upper
