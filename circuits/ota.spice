@@ -83,11 +83,15 @@ xdcn4 scn4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 xcn5 aown inn scn5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
 xdcn5 scn5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* node A and loads, 5/1 for each slice of current
-* L = 1 keeps gm/gout above 45 at ff_hot.
-xa aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 as=10.15 ad=8.7 ps=74.06 pd=63.48
-xlp outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
-xln outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
+* node A and loads, 5/1 for each slice of current, as 25/1 and 30/1 halves
+* L = 1 keeps gm/gout above 45 at ff_hot. Wide halves keep the drawn core to
+* few devices, which the lock bench's run time needs.
+xa0 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xa1 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xlp0 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xlp1 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xln0 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xln1 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 pd=50.58
 
 * CMFB, two slices
 * The neighbour's node A and VAREF each drive a PMOS slice, and the difference

@@ -120,10 +120,9 @@ proc ota_main {p inp inn outp outn vtune asense aown} {
     add_row nfet 0.8 0.5 [expand [mirrored $half] [dict create \
         p [list $outn $inp ${p}_sp%] n [list $outp $inn ${p}_sn%] \
         cp [list $aown $inp ${p}_scp%] cn [list $aown $inn ${p}_scn%]] $p] 0 $pitch
-    set loads {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
-    add_row pfet 5 1 [expand [mirrored $loads] [dict create \
-        a [list vdda $aown $aown] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
-        fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
+    add_row pfet 25 1 [expand [mirrored {a lp ln fs fr}] [dict create \
+        a [list vdda $aown $aown 30] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
+        fs [list vdda $asense $aown 5] fr [list vdda varef ${p}_fr 5]] $p]
     add_row nfet 4 1 [expand {fd fm} [dict create \
         fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
@@ -183,45 +182,57 @@ set channel_margin [u 0.5]
 
 # placement
 # Devices are centred on the row's pitch, so that a flipped unit row lines
-# up with its finger row. Terminals are {up|down net x y}.
+# up with its finger row, and their rings share the row's lower edge.
+# Terminals are {up|down net x y}, with y above that edge; the ring ties sit
+# on the gate side.
 set x0 [u 100]
 set placed {}
 foreach row [lreverse $rows] {
     lassign $row kind w l devices flip pitch block
-    set name [device_cell $kind $w $l]
-    lassign $geometry($name) left_x right_x gate_x strip_y gate_y ring
-    lassign $ring rx0 ry0 rx1 ry1
-    if {$pitch == 0} {set pitch [expr {$rx1 - $rx0 + $gap}]}
+    if {$kind eq "nfet"} {set rail vss} else {set rail vdda}
+    if {$pitch == 0} {
+        lassign [lindex $geometry([device_cell $kind $w $l]) 5] rx0 ry0 rx1 ry1
+        set pitch [expr {$rx1 - $rx0 + $gap}]
+    }
     set terminals {}
-    set names {}
+    set cells_here {}
+    set height 0
     set k 0
     foreach device $devices {
         lassign $device instance left_net gate_net right_net own_w
-        if {$own_w ne ""} {set name [device_cell $kind $own_w $l]} else {set name [device_cell $kind $w $l]}
-        lappend names $name
-        lassign $geometry($name) left_x right_x gate_x strip_y gate_y
+        if {$own_w eq ""} {set own_w $w}
+        set name [device_cell $kind $own_w $l]
+        lassign $geometry($name) left_x right_x gate_x strip_y gate_y ring
+        lassign $ring rx0 ry0 rx1 ry1
         set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
+        set tx [expr {$cx + $rx0 + [u 0.3]}]
         if {$flip} {
-            lappend terminals [list down $left_net [expr {$cx + $left_x}] [expr {-$strip_y}]]
-            lappend terminals [list down $right_net [expr {$cx + $right_x}] [expr {-$strip_y}]]
-            lappend terminals [list up $gate_net [expr {$cx + $gate_x}] [expr {-$gate_y}]]
+            set oy $ry1
+            lappend terminals [list down $left_net [expr {$cx + $left_x}] [expr {$oy - $strip_y}]]
+            lappend terminals [list down $right_net [expr {$cx + $right_x}] [expr {$oy - $strip_y}]]
+            lappend terminals [list up $gate_net [expr {$cx + $gate_x}] [expr {$oy - $gate_y}]]
+            lappend terminals [list up $rail $tx [expr {$ry1 - $ry0 - [u 0.085]}] tie]
         } else {
-            lappend terminals [list up $left_net [expr {$cx + $left_x}] $strip_y]
-            lappend terminals [list up $right_net [expr {$cx + $right_x}] $strip_y]
-            lappend terminals [list down $gate_net [expr {$cx + $gate_x}] $gate_y]
+            set oy [expr {-$ry0}]
+            lappend terminals [list up $left_net [expr {$cx + $left_x}] [expr {$oy + $strip_y}]]
+            lappend terminals [list up $right_net [expr {$cx + $right_x}] [expr {$oy + $strip_y}]]
+            lappend terminals [list down $gate_net [expr {$cx + $gate_x}] [expr {$oy + $gate_y}]]
+            lappend terminals [list down $rail $tx [u 0.085] tie]
         }
+        lappend cells_here [list $instance $name $cx $oy]
+        if {$ry1 - $ry0 > $height} {set height [expr {$ry1 - $ry0}]}
         incr k
     }
     set width [expr {$k * $pitch}]
     if {![info exists block_width($block)] || $width > $block_width($block)} {
         set block_width($block) $width
     }
-    lappend placed [list $names $flip $pitch $devices $terminals $ring $kind $block]
+    lappend placed [list $cells_here $flip $terminals $height $block]
 }
 
 # net use, to find the nets that live in one channel only
 foreach row $placed {
-    foreach terminal [lindex $row 4] {
+    foreach terminal [lindex $row 2] {
         set net [lindex $terminal 1]
         if {![info exists uses($net)]} {set uses($net) 0}
         incr uses($net)
@@ -364,51 +375,28 @@ proc draw_straps {terms tracks_name jogs level_name jog_y} {
 
 set y [u 2]
 set lower {}
-set index 0
 foreach row $placed {
-    lassign $row names flip pitch devices terminals ring kind block
-    lassign $ring rx0 ry0 rx1 ry1
-    if {$kind eq "nfet"} {set rail vss} else {set rail vdda}
-
-    # ring ties at the gate side
-    set ties {}
-    set k 0
-    foreach device $devices {
-        set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
-        if {$flip} {
-            lappend ties [list up $rail [expr {$cx + $rx0 + [u 0.3]}] [expr {-$ry0 - [u 0.085]}]]
-        } else {
-            lappend ties [list down $rail [expr {$cx + $rx0 + [u 0.3]}] [expr {$ry0 + [u 0.085]}]]
-        }
-        incr k
-    }
-    set terminals [concat $terminals $ties]
+    lassign $row cells_here flip terminals height block
 
     # the channel below this row, then the row itself
     set channel [draw_channel $lower $terminals y]
     set base $y
-    if {$flip} {set origin [expr {$base + $ry1}]} else {set origin [expr {$base - $ry0}]}
-    set k 0
-    foreach device $devices {
-        set cx [expr {$x0 + $k * $pitch + $pitch / 2}]
+    foreach placed_cell $cells_here {
+        lassign $placed_cell instance name cx oy
+        set origin [expr {$base + $oy}]
         box values $cx $origin $cx $origin
-        set name [lindex $names $k]
         if {$flip} {
             getcell $name v child 0 0 parent $cx $origin
         } else {
             getcell $name child 0 0 parent $cx $origin
         }
-        identify [lindex $device 0]
-        incr k
-    }
-    foreach t $ties {
-        lassign $t direction net x ty
-        contact viali $x [expr {$origin + $ty}] [u 0.32]
+        identify $instance
     }
     set absolute {}
     foreach t $terminals {
-        lassign $t direction net x ty
-        lappend absolute [list $direction $net $x [expr {$origin + $ty}]]
+        lassign $t direction net x ty tie
+        if {$tie ne ""} {contact viali $x [expr {$base + $ty}] [u 0.32]}
+        lappend absolute [list $direction $net $x [expr {$base + $ty}]]
     }
 
     # straps of both rows into the channel below this row
@@ -444,7 +432,7 @@ foreach row $placed {
         lappend span($net) $ty
     }
 
-    set y [expr {$base + $ry1 - $ry0}]
+    set y [expr {$base + $height}]
     set lower $absolute
 }
 
@@ -471,7 +459,7 @@ set top [expr {$y + [u 2]}]
 # the array and crosses the spines to its own. The BP pair is smaller than
 # the LP pair by the difference in their wiring, so that both nodes keep
 # the capacitance that the schematic had with its wire estimate.
-foreach {net side} {bpp 20.1 bpn 20.1 lpp 20.85 lpn 20.85} {
+foreach {net side} {bpp 20.4 bpn 20.4 lpp 21.1 lpn 21.1} {
     box 0 0 0 0
     set before [cellname list children rodqf_core]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w $side l $side
