@@ -23,13 +23,12 @@ xrd rs vf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.5
 xra varef varef vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * integrating capacitors, near 1.2 pF a node with the wiring and the loads
-* The drawn BP wiring carries about 180 fF more than a 15 fF estimate and the
-* LP wiring about 125 fF more, so each pair gives up that much of a 22.4 um
-* square, and the BP pair is the smaller one.
-xcbp bpp vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
-xcbn bpn vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
-xclp lpp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcln lpn vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* The drawn BP wiring carries about 195 fF more than the LP wiring's 135 fF,
+* so the BP pair is the smaller one.
+xcbp bpp vss sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xcbn bpn vss sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xclp lpp vss sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+xcln lpn vss sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 
 * IBIAS termination
 * The current-mode CMFB needs no tail, so IBIAS only ends in this diode.

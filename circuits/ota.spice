@@ -83,36 +83,11 @@ xdcn4 scn4 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 xcn5 aown inn scn5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
 xdcn5 scn5 vtune vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* node A and loads, 5/1 for each slice of current, drawn as 6/1 and 6.25/1
-* fingers. L = 1 keeps gm/gout above 45 at ff_hot. The fingers stay in the
-* model bin of 5 to 7 um: 25/1 halves fell into the next bin, which moved the
-* output CM by 20 mV and put gm/gout at 36 at ff_cold.
-xa0 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa1 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa2 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa3 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa4 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa5 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa6 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa7 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa8 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa9 aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xlp0 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp1 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp2 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp3 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp4 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp5 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp6 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xlp7 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln0 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln1 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln2 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln3 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln4 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln5 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln6 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
-xln7 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
+* node A and loads, 5/1 for each slice of current
+* L = 1 keeps gm/gout above 45 at ff_hot.
+xa aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 as=10.15 ad=8.7 ps=74.06 pd=63.48
+xlp outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
+xln outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
 
 * CMFB, two slices
 * The neighbour's node A and VAREF each drive a PMOS slice, and the difference

@@ -120,10 +120,10 @@ proc ota_main {p inp inn outp outn vtune asense aown} {
     add_row nfet 0.8 0.5 [expand [mirrored $half] [dict create \
         p [list $outn $inp ${p}_sp%] n [list $outp $inn ${p}_sn%] \
         cp [list $aown $inp ${p}_scp%] cn [list $aown $inn ${p}_scn%]] $p] 0 $pitch
-    set loads {a lp ln a ln lp a fs lp ln a fr ln lp a}
-    add_row pfet 6.25 1 [expand [mirrored $loads] [dict create \
-        a [list vdda $aown $aown 6] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
-        fs [list vdda $asense $aown 5] fr [list vdda varef ${p}_fr 5]] $p]
+    set loads {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
+    add_row pfet 5 1 [expand [mirrored $loads] [dict create \
+        a [list vdda $aown $aown] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
+        fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
     add_row nfet 4 1 [expand {fd fm} [dict create \
         fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
@@ -460,7 +460,7 @@ set top [expr {$y + [u 2]}]
 # the array and crosses the spines to its own. The BP pair is smaller than
 # the LP pair by the difference in their wiring, so that both nodes keep
 # the capacitance that the schematic had with its wire estimate.
-foreach {net side} {bpp 20.3 bpn 20.3 lpp 21 lpn 21} {
+foreach {net side} {bpp 20.1 bpn 20.1 lpp 20.85 lpn 20.85} {
     box 0 0 0 0
     set before [cellname list children rodqf_core]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w $side l $side
