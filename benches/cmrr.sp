@@ -19,7 +19,7 @@ esb sna vcmref sn 0 1
 
 xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ibias pd vdda 0 rodqf_core
 
-* next stage on BP: the input side of a Gin-sized transconductor in kit
+* next stage on BP, the input side of a Gin-sized transconductor in kit
 * devices, so that the core stays the only cell here, and 50 fF a side
 vnext nd 0 0.9
 xnfp0 nd bpp nsp0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
