@@ -31,7 +31,7 @@ layout-picture: layout
 	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/rodqf_core.gds doc/rodqf_core.png
 
 # main job: the lock bench at the typical corner
-tune: ctrl
+tune: ctrl layout
 	signoff sim $(CONFIG) tune --corner tt
 
 test: ctrl

@@ -86,3 +86,35 @@ while designing; the open items give the figures of the CI run in README.md.
 - **The lock transient was too slow** (2 minutes for 0.5 us at a 50 ps step limit). The edges of the references
   set the step. Fix: KLU with device bypass, a 0.5 ns step limit, code bits through 1 kohm in place of 16 kit
   buffers, and the references other than REF_LO started 1.9 us in.
+
+# Second revision: corners, mismatch and the drawn core
+
+Failures met while closing the corners and drawing the core. Figures come from `signoff sim` runs of the bench
+named, while designing, unless an entry names the CI run.
+
+## Core and its layout
+
+- **Gin's area against its phase.** Four times the area on Gin cut its CM-to-DM sensitivity by a third, but the
+  source-node capacitance added 0.9 to 1.5 degrees of lead at 40 MHz. Gin's matching is set by the threshold
+  spread over the overdrive of its triode unit, worst at ff_cold. No sizing inside the 0.5 degree line closes
+  cm_rejection; the row stays pending with its attempts below.
+- **CMRR attempts.** On the schematic at mean less 3 sigma of 10 samples (cmrr bench): a 2/2 unit gave a worst
+  corner of 12.1 dB with 1.05 degrees of Gin lead and +1.2 dB of gain at tt; a 1.6/1 finger over a 1.7/2 unit gave
+  15.1 dB with 1.47 degrees of lead at ff_cold; three times the CMFF copies gave 7.2 dB. The first cut had 9.8 dB.
+- **Shared slice source node.** A source node shared along a row carried about 40 fF (G1) and 10 fF (Gin) of
+  wiring and doubled the lead (Gin -1.13 degrees). Fix: one source node per slice, with the unit drawn over its
+  finger (1.3 fF per slice).
+- **Unequal XP to BP coupling.** 0.86 fF from XP to BPN alone set a systematic CMRR floor of 39 to 41 dB. Fix:
+  mirrored track order with the rails in the middle of each channel (43 to 44 dB floor).
+- **Node capacitance against phase.** Smaller MIMs lower VF, and the lead at the fast corners grows with it (Gin
+  went from -0.31 to -1.13 degrees when the MIMs were cut). The MIMs were sized so that each node keeps the
+  schematic's capacitance with the drawn wiring.
+- **Wide PMOS fingers.** 25/1 or 6.25/1 load fingers moved the output CM by 15 to 20 mV and dropped BP gm/gout to 36
+  to 38 at ff_cold, under the 40 the Q loop needs. Fix: back to 5/1 fingers.
+- **CMRR row judged on the schematic.** The bench held rodqf_ota_in, which has no layout of its own. Fix: the next
+  stage load in the deck is written as kit devices, so the row holds only the core.
+- **Mixed-width rows.** Ring ties landed inside the taller devices. Fix: each device is aligned by its own ring.
+- **OTA excess phase on the extracted core.** Gin, G2 and Gq lead by 0.52 to 0.79 degrees at the fast corners and
+  G1 by 0.53 at ff_cold, over the 0.5 degree line (ota_phase run on the extracted core). Open.
+- **CM regulation under mismatch.** In one ss_cold sample LP's common mode moved 80 mV and the VF centre went to
+  1.23 V. The CM loop gain is 2 to 9 dB below the first cut's, because node A's diode is now 1.2 loads. Open.
