@@ -106,7 +106,8 @@ def compile_controller(folder, fcode, qcode):
 def transient(folder, vdd, vdd_digital):
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {}, [f"let stop_time = {STOP_S}"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice(folder, deck, 20)
+    # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK
+    ngspice(folder, deck, 45)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = analyse_transient(folder, vdd, vdd_digital)
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
