@@ -9,11 +9,11 @@ xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vf vdda vss rodqf_dac
 xdacq q0 q1 q2 q3 q4 q5 q6 pd ib_dacq vq vdda vss rodqf_dac_q
 
 * signal path
-xinmain inp inn ref_lo ref_hi sel tuning pd vcmref xp xn vdda vss rodqf_input
+xinmain inp inn ref_lo ref_hi sel tuning pd ib_spare vcmref xp xn vdda vss rodqf_input
 xcore xp xn outp outn lpp lpn vf vq vcmref varef ib_core pd vdda vss rodqf_core
 
 * phase detector paths
-xinrep vss vss ref_lo_m45 ref_hi_m135 sel tuning pd vcmref rxp rxn vdda vss rodqf_input
+xinrep vss vss ref_lo_m45 ref_hi_m135 sel tuning pd ib_spare vcmref rxp rxn vdda vss rodqf_input
 xcmpmain lpp lpn main_out tuning pd ib_cmpm vdda vss rodqf_comparator
 xcmprep rxp rxn rep_out tuning pd ib_cmpr vdda vss rodqf_comparator
 xbufmain main_out vss vss vddd vddd dff_d sky130_fd_sc_hd__buf_2

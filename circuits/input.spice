@@ -1,6 +1,6 @@
 * RODQF input network: IF coupling, 0.3 V mux and tuning reference drivers
 
-.subckt rodqf_input inp inn ref_lo ref_hi sel tuning pd vcmref xp xn vdda vss
+.subckt rodqf_input inp inn ref_lo ref_hi sel tuning pd ibias vcmref xp xn vdda vss
 
 * control levels
 xtun_p tuning_n tuning vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,39 +52,51 @@ xaoi_nd aoi_lo use_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * differential pair of the selected reference
 * The N side goes through a transmission gate in place of the P side's extra
-* inverter, so the two sides switch within a few ps of each other.
+* inverter, so the two sides switch within a few ps of each other. Out of
+* tuning both NANDs sit high, so the charging current splits evenly and the
+* integrators hold their tuning common mode without a step at TUNING.
 xsel_p ref_sel ref_sel_n vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsel_n ref_sel ref_sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmatch_n ref_sel_d vdda ref_sel_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmatch_p ref_sel_d vss ref_sel_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_p_p drive_p_n ref_sel vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_p_n drive_p_n ref_sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_n_p drive_n_n ref_sel_d vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_n_n drive_n_n ref_sel_d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnand_p_pa steer_p ref_sel vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_pb steer_p tune_en vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_na steer_p ref_sel nand_p_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_nb nand_p_x tune_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_pa steer_n ref_sel_d vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_pb steer_n tune_en vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_na steer_n ref_sel_d nand_n_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_nb nand_n_x tune_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gated drivers
-* Off, the drivers float and the integrators rest at VDDA/2 through their
-* leak resistors, which is also their average while tuning, so TUNING starts
-* the references without a step.
-xdrv_p_pe drv_p_u tune_en_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 kohm on, small against the 57 kohm below
-xdrv_p_pi drive_p drive_p_n drv_p_u vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_p_ni drive_p drive_p_n drv_p_l vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_p_ne drv_p_l tune_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_n_pe drv_n_u tune_en_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrv_n_pi drive_n drive_n_n drv_n_u vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_n_ni drive_n drive_n_n drv_n_l vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_n_ne drv_n_l tune_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* charging current from IREF
+* IBIAS is shared with the other input network, so each diode here carries
+* half of the bias output. SEL adds three units to thirteen at f2, so the
+* triangle's fundamental, and with it LP, has one amplitude at both edges.
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA a unit
+xdiode_off ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecouple ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the tail's drain kicks
+xtail_lo tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_hi tail_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_sel tail sel tail_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* attenuating integrators
-* The square becomes a triangle whose fundamental is 125 mV differential at XP
-* (42 MHz) and whose slope matches a 90 mV LP sine. Both comparators then cross
-* on ramps of the same slope, and the load on XP moves the phase little.
-xint_r_p drive_p int_p vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 57 kohm, 58 ns with the 1 pF below
-xint_r_n drive_n int_n vss sky130_fd_pr__res_high_po w=0.35 l=56
-xint_c_p int_p vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
-xint_c_n int_n vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xleak_p int_p vmid vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
-xleak_n int_n vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
+* load current, half of the tail's to each side
+xfeed_lo load_g ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_hi feed_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_sel load_g sel feed_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_d load_g load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_off load_g pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* current-steered integrators
+* The load and tail currents match only to a few percent, so the common mode
+* is held at VCMREF through the 100 kohm leaks, about 10 mV a percent.
+xsteer_p int_p steer_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsteer_n int_n steer_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p int_p load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n int_n load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleak_p int_p vcmref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 100 ns with the node
+xleak_n int_n vcmref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xint_c_p int_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xint_c_n int_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xshift_p ref_p int_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, shifts the triangle down to 0.3 V
 xshift_n ref_n int_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrref_p ref_p vlo vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kohm, 0.2 MHz
@@ -116,10 +128,9 @@ xpcx_pp xp pre_n vcmref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 xpcx_nn xn pre vcmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcx_np xn pre_n vcmref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mux and integrator bias, 5 uA
+* mux bias, 5 uA
 xdiv_sw vtop pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiv_top vtop vmid vss sky130_fd_pr__res_high_po w=0.35 l=179 $ 180 kohm to VDDA/2
-xdiv_mid vmid vlo vss sky130_fd_pr__res_high_po w=0.35 l=119 $ 120 kohm to 0.3 V
+xdiv_top vtop vlo vss sky130_fd_pr__res_high_po w=0.35 l=298 $ 300 kohm to 0.3 V
 xdiv_bot vlo vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kohm
 xdec_lo vdda vlo vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.85 pF, inverted at 0.3 V
 

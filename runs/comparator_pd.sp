@@ -8,6 +8,7 @@ vpd pd 0 pwl(0 {vdd_digital} 2u {vdd_digital} 2.001u 0)
 
 * bias current and VCMREF follow PD as the bias block's would
 ibias vdda ib pwl(0 0 2.1u 0 2.3u 10u)
+ibias_in vdda ib_in pwl(0 0 2.1u 0 2.3u 5u)
 vvcm vcm_source 0 pwl(0 0 2.1u 0 2.4u 0.9)
 rvcm vcm_source vcmref 1k
 
@@ -18,7 +19,7 @@ vif_p if_p 0 sin(0 0.05 40e6)
 vif_n if_n 0 sin(0 -0.05 40e6)
 rif_p if_p inp 100
 rif_n if_n inn 100
-xin inp inn ref_lo 0 0 0 pd vcmref xp xn vdda_in 0 rodqf_input
+xin inp inn ref_lo 0 0 0 pd ib_in vcmref xp xn vdda_in 0 rodqf_input
 xcmp xp xn cmp_out 0 pd ib vdda_cmp 0 rodqf_comparator
 xbuf cmp_out 0 0 vddd vddd cmp_buf sky130_fd_sc_hd__buf_2
 

@@ -16,7 +16,9 @@ rif_n if_n inn 100
 * normal mode: TUNING low, references running
 vref_lo ref_lo_source 0 pulse(0 {vdd_digital} 0 100p 100p {0.5/38.05e6-100p} {1/38.05e6})
 xbuf_lo ref_lo_source 0 0 vddd vddd ref_lo sky130_fd_sc_hd__buf_4
-xin inp inn ref_lo 0 0 0 0 vcmref xp xn vdda 0 rodqf_input
+vbias_in vdda ib_in_source 0
+ib_in_src ib_in_source ib_in 5u
+xin inp inn ref_lo 0 0 0 0 ib_in vcmref xp xn vdda 0 rodqf_input
 
 * Gin as the load
 vvf vf 0 1.2
