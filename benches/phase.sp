@@ -44,8 +44,8 @@ vvaref varef 0 {vdd-1.2}
 xgin xp xn gin_out gin_out vf gin_a gin_a varef 0 vdda 0 rodqf_ota_in
 
 * LP node behind its own impedance (1/gm and the node capacitance)
-blp_p lp_source_p 0 v = 0.9 + 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time + lp_shift + pi/180*phase_rate*fref*max(time - slide_start, 0))
-blp_n lp_source_n 0 v = 0.9 - 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time + lp_shift + pi/180*phase_rate*fref*max(time - slide_start, 0))
+blp_p lp_source_p 0 v = 0.9 + 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time + lp_shift + pi/180*phase_rate*fref*max(time - slide_start, 0))
+blp_n lp_source_n 0 v = 0.9 - 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time + lp_shift + pi/180*phase_rate*fref*max(time - slide_start, 0))
 rlp_p lp_source_p lpp 3.3k
 rlp_n lp_source_n lpn 3.3k
 clp_p lpp 0 1.1p

@@ -40,8 +40,8 @@ xpref_off pbias pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * 0.35 V at every corner. The cascode gate sits 0.26 V above it.
 xrep_src vcas pbias vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
 xrep_cas vcas vcm_in vss sky130_fd_pr__res_high_po w=0.69 l=55 $ 26 kohm
-xrep_in vcm_in vcm_in rep_s vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ 1/15 of an input device
-xrep_deg rep_s rep_t vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 times the degeneration
+xrep_in vcm_in vcm_in rep_s vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.5 ad=0.77 as=0.77 pd=5.92 ps=5.92 $ 1/15 of an input device
+xrep_deg rep_s rep_t vss sky130_fd_pr__res_high_po w=0.69 l=3 $ 15 times the degeneration
 xrep_tail rep_t vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ 36 kohm, the tail headroom
 xrep_off vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -55,18 +55,18 @@ xpc_pp gate_p pre_n vcm_in vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 xpc_nn gate_n pre vcm_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc_np gate_n pre_n vcm_in vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage 1: degenerated pair, linear to 150 mV differential
-xin_p casc_n gate_p src_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 um2, small gate load on LP
-xin_n casc_p gate_n src_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xdeg_p src_p tail1 vss sky130_fd_pr__res_high_po w=5.73 l=16.3 $ 1 kohm, 0.15 V at 150 uA, wide for 0.2% matching
-xdeg_n src_n tail1 vss sky130_fd_pr__res_high_po w=5.73 l=16.3
+* stage 1: fast linear pair
+* The main sine and the replica's triangle must cross alike, so the output
+* pole sits near 0.6 GHz, with resistor loads only to keep the node light.
+xin_p casc_n gate_p src_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 um2
+xin_n casc_p gate_n src_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xdeg_p src_p tail1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6 $ about 100 ohm, keeps the pair symmetric
+xdeg_n src_n tail1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
 xcasc_p out1_n vcas casc_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ hides the pair's Miller capacitance from LP
 xcasc_n out1_p vcas casc_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsrc_p out1_p pbias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 uA of the 150, long for a steady output resistance
-xsrc_n out1_n pbias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xload1_p vdda out1_p vss sky130_fd_pr__res_high_po w=2.85 l=51.4 $ 6 kohm
-xload1_n vdda out1_n vss sky130_fd_pr__res_high_po w=2.85 l=51.4
-xtail1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3 $ 300 uA, 30 units
+xload1_p vdda out1_p vss sky130_fd_pr__res_high_po w=2.85 l=20.6 $ 2.4 kohm
+xload1_n vdda out1_n vss sky130_fd_pr__res_high_po w=2.85 l=20.6
+xtail1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=152 l=1 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6 $ 380 uA, 38 units
 
 * interstage coupling, 0.2 MHz
 * Stage 1 stays linear over the tuning swing, so this coupling removes the
@@ -80,21 +80,25 @@ xpc2_pp gate2_p pre_n vcm_in vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xpc2_nn gate2_n pre vcm_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc2_np gate2_n pre_n vcm_in vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage 2: the offset-setting pair
-xin2_p casc2_n gate2_p tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 um2, 1.3 mV pair offset
-xin2_n casc2_p gate2_n tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* stage 2: the offset-setting pair, degenerated
+* Degenerated, it stays out of hard switching at the crossing and shows stage
+* 1 a small, bootstrapped input capacitance.
+xin2_p casc2_n gate2_p src2_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 um2, 1.3 mV pair offset
+xin2_n casc2_p gate2_n src2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xdeg2_p src2_p tail2 vss sky130_fd_pr__res_high_po w=2.85 l=8.5 $ 1 kohm
+xdeg2_n src2_n tail2 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 xcasc2_p out2_n vcas casc2_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ keeps the pair's Miller capacitance off stage 1
 xcasc2_n out2_p vcas casc2_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xload2_p vdda out2_p vss sky130_fd_pr__res_high_po w=2.85 l=34 $ 4 kohm, wide for 0.2% matching
-xload2_n vdda out2_n vss sky130_fd_pr__res_high_po w=2.85 l=34
-xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 100 uA
+xload2_p vdda out2_p vss sky130_fd_pr__res_high_po w=2.85 l=51 $ 6 kohm
+xload2_n vdda out2_n vss sky130_fd_pr__res_high_po w=2.85 l=51
+xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 120 uA
 
 * stage 3
 xin3_p out3_n out2_p tail3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2, its offset divides by 9
 xin3_n out3_p out2_n tail3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xload3_p vdda out3_p vss sky130_fd_pr__res_high_po w=1.41 l=34 $ 8 kohm, drops the output to 1.3 V for stage 4
-xload3_n vdda out3_n vss sky130_fd_pr__res_high_po w=1.41 l=34
-xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 120 uA
+xload3_p vdda out3_p vss sky130_fd_pr__res_high_po w=1.41 l=51 $ 12 kohm, drops the output to 1.3 V for stage 4
+xload3_n vdda out3_n vss sky130_fd_pr__res_high_po w=1.41 l=51
+xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 80 uA
 
 * output stage, on only while tuning
 * A mirror-loaded pair slews its output with the same current both ways, so its

@@ -24,7 +24,12 @@ xbuf out 0 0 vddd vddd d sky130_fd_sc_hd__buf_2
 set num_threads=1
 op
 print v(xcmp.out1_p) v(xcmp.out2_p) v(xcmp.out3_p) v(xcmp.tail1) v(xcmp.vcas) v(xcmp.gate_p) v(xcmp.tail2) v(xcmp.casc_n)
-print i(vin_p)
+let out1_dc = v(xcmp.out1_p) - v(xcmp.out1_n)
+let out2_dc = v(xcmp.out2_p) - v(xcmp.out2_n)
+let out3_dc = v(xcmp.out3_p) - v(xcmp.out3_n)
+set out1_dc = "$&out1_dc"
+set out2_dc = "$&out2_dc"
+set out3_dc = "$&out3_dc"
 ac dec 20 1e6 10e9
 let g1 = mag((v(xcmp.out1_p)-v(xcmp.out1_n))/(v(xcmp.gate_p)-v(xcmp.gate_n)))
 let g2 = mag((v(xcmp.out2_p)-v(xcmp.out2_n))/(v(xcmp.gate2_p)-v(xcmp.gate2_n)))
@@ -39,6 +44,14 @@ let g1r = g1/g1_dc
 meas ac f1_3db when g1r=0.7071 fall=1
 let g2r = g2/g2[0]
 meas ac f2_3db when g2r=0.7071 fall=1
+let g2dc = g2[0]
+let g3dc = g3[0]
+let offset1_mv = 1e3*$out1_dc/g1_dc
+let offset2_mv = 1e3*$out2_dc/g2dc
+let offset3_mv = 1e3*($out3_dc/g3dc - $out2_dc)/g2dc
+echo "offset1_mv = $&offset1_mv"
+echo "offset2_mv = $&offset2_mv"
+echo "offset3_mv = $&offset3_mv"
 let g3r = g3/g3[0]
 meas ac f3_3db when g3r=0.7071 fall=1
 .endc

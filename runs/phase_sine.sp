@@ -1,6 +1,7 @@
 RODQF phase paths with the same sine in both: delay skew apart from waveform error
 
-* Both comparators see a 90 mV sine behind the LP node's impedance. The
+* Both comparators see a 90 mV sine behind the LP node's impedance, faded in
+* over 200 ns so that no step reaches the AC couplings. The
 * replica's stays put, the main one slides 0.3 degrees a cycle from -8 to +8
 * degrees against it, so the flip point is the skew of the two paths alone.
 .param fref=42.05e6 period={1/fref} lp_amp=0.09 phase_rate=0.3 slide_start=0.35u
@@ -19,10 +20,10 @@ xlspare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.5
 vtune tuning 0 pwl(0 0 1n 0 1.1n {vdd_digital})
 
 * two sines, each behind 3.3 kohm and 1.1 pF a side, the main one sliding
-bmain_p main_source_p 0 v = 0.9 + 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time + pi/180*(-8 + phase_rate*fref*max(time - slide_start, 0)))
-bmain_n main_source_n 0 v = 0.9 - 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time + pi/180*(-8 + phase_rate*fref*max(time - slide_start, 0)))
-brep_p rep_source_p 0 v = 0.9 + 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time)
-brep_n rep_source_n 0 v = 0.9 - 0.5*lp_amp*min(time/20n, 1)*cos(2*pi*fref*time)
+bmain_p main_source_p 0 v = 0.9 + 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time + pi/180*(-8 + phase_rate*fref*max(time - slide_start, 0)))
+bmain_n main_source_n 0 v = 0.9 - 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time + pi/180*(-8 + phase_rate*fref*max(time - slide_start, 0)))
+brep_p rep_source_p 0 v = 0.9 + 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time)
+brep_n rep_source_n 0 v = 0.9 - 0.5*lp_amp*(0.5 - 0.5*cos(pi*min(time/200n, 1)))*cos(2*pi*fref*time)
 rmain_p main_source_p lpp 3.3k
 rmain_n main_source_n lpn 3.3k
 cmain_p lpp 0 1.1p
