@@ -6,7 +6,7 @@ RODQF phase error of the comparator and replica paths at 42.05 MHz
 * flip.dat holds the LP phase against the XP fundamental and the flip-flop
 * output at each sample of the slide.
 .param fref=42.05e6 period={1/fref}
-.param lp_amp=0.09 lp_shift=0 phase_rate=0.3 slide_start=0.35u
+.param lp_amp=0.09 lp_shift=0 phase_rate=0.3 slide_start=0.5u
 
 * supplies, IREF and the bias block
 vdda vdda 0 {vdd}
@@ -28,16 +28,12 @@ xbuf_hi ref_hi_source 0 0 vddd vddd ref_hi sky130_fd_sc_hd__buf_4
 xbuf_135 ref_135_source 0 0 vddd vddd ref_hi_m135 sky130_fd_sc_hd__buf_4
 vsel sel 0 {vdd_digital}
 
-* TUNING: the comparators' output stages at once, each input network in the
-* middle of its reference's high half, so that its triangle starts centred
 vtune tuning 0 pwl(0 0 1n 0 1.1n {vdd_digital})
-vtune_main tuning_main 0 pwl(0 0 {0.25*period} 0 {0.25*period+100p} {vdd_digital})
-vtune_rep tuning_rep 0 pwl(0 0 {0.625*period} 0 {0.625*period+100p} {vdd_digital})
 
 * main input network into Gin, IF input quiet behind 200 ohm
 rif_p inp 0 100
 rif_n inn 0 100
-xinmain inp inn 0 ref_hi sel tuning_main 0 ib_spare vcmref xp xn vdda_in 0 rodqf_input
+xinmain inp inn 0 ref_hi sel tuning 0 ib_spare vcmref xp xn vdda_in 0 rodqf_input
 vvf vf 0 1.2
 vgin_out gin_out 0 0.9
 vvaref varef 0 {vdd-1.2}
@@ -56,7 +52,7 @@ xcmpmain lpp lpn main_out tuning 0 ib_cmpm vdda_cmp 0 rodqf_comparator
 xbufmain main_out 0 0 vddd vddd dff_d sky130_fd_sc_hd__buf_2
 
 * replica path into CLK
-xinrep 0 0 0 ref_hi_m135 sel tuning_rep 0 ib_spare vcmref rxp rxn vdda 0 rodqf_input
+xinrep 0 0 0 ref_hi_m135 sel tuning 0 ib_spare vcmref rxp rxn vdda 0 rodqf_input
 xcmprep rxp rxn rep_out tuning 0 ib_cmpr vdda 0 rodqf_comparator
 xbufrep rep_out 0 0 vddd vddd clk_early sky130_fd_sc_hd__buf_2
 xdelay clk_early 0 0 vddd vddd dff_clk sky130_fd_sc_hd__buf_1
@@ -75,9 +71,9 @@ cw_q phase 0 3f
 set num_threads=1
 option klu
 
-* first run: the XP fundamental and the LP node's transfer, before the slide
+* first run: the XP fundamental and the LP node's transfer after the fade-in
 save v(xp) v(xn) v(lpp) v(lpn)
-tran 47.56p 0.333u 0 95.1p
+tran 47.56p 0.595u 0 95.1p
 linearize v(xp) v(xn) v(lpp) v(lpn)
 let omega = 2*pi*42.05e6
 let last = length(time) - 1
@@ -98,17 +94,17 @@ set source_shift = "$&source_shift"
 alterparam lp_amp = $source_amp
 alterparam lp_shift = $source_shift
 reset
-save v(xp) v(xn) v(lpp) v(lpn) v(phase) v(xcmpmain.out3_p) v(xcmpmain.out3_n) i(vsense_cmp) i(vsense_in)
-tran 47.56p 1.62u 0 95.1p
+save v(xp) v(xn) v(lpp) v(lpn) v(phase) v(xcmpmain.out3_p) v(xcmpmain.out3_n) v(xcmprep.out3_p) v(xcmprep.out3_n) v(rxp) v(rxn) v(xcmprep.gate_p) v(xcmprep.gate_n) i(vsense_cmp) i(vsense_in)
+tran 47.56p 1.77u 0 95.1p
 
-meas tran cmp_current avg i(vsense_cmp) from=0.35u to=1.6u
-meas tran in_current avg i(vsense_in) from=0.35u to=1.6u
+meas tran cmp_current avg i(vsense_cmp) from=0.5u to=1.75u
+meas tran in_current avg i(vsense_in) from=0.5u to=1.75u
 let comparator_ma = cmp_current*1e3
 let input_ma = in_current*1e3
 echo "comparator_ma = $&comparator_ma"
 echo "input_ma = $&input_ma"
 
-linearize v(lpp) v(lpn) v(xp) v(xn) v(phase) v(xcmpmain.out3_p) v(xcmpmain.out3_n)
+linearize v(lpp) v(lpn) v(xp) v(xn) v(phase) v(xcmpmain.out3_p) v(xcmpmain.out3_n) v(xcmprep.out3_p) v(xcmprep.out3_n) v(rxp) v(rxn) v(xcmprep.gate_p) v(xcmprep.gate_n)
 set sampled_plot = $curplot
 let fref = 42.05e6
 let period = 1/fref
@@ -121,7 +117,7 @@ let xp_cos = integ(xd*cos(omega*time))
 let xp_sin = integ(xd*sin(omega*time))
 
 * XP fundamental over the 53 whole periods of the slide
-let first = floor(0.35e-6/(period/500) + 0.5)
+let first = floor(0.5e-6/(period/500) + 0.5)
 let last = first + 53*500
 let xp_re = xp_cos[last] - xp_cos[first]
 let xp_im = xp_sin[last] - xp_sin[first]
@@ -152,6 +148,22 @@ let high = stage3[first,last-1] gt 0
 let duty = mean(high)
 let offset_mv = -lp_mv*sin(pi*(duty - 0.5))
 echo "offset_mv = $&offset_mv"
+
+* replica comparator's duty on the triangle, as a time shift of its crossings
+let stage3_rep = v(xcmprep.out3_p) - v(xcmprep.out3_n)
+let high_rep = stage3_rep[first,last-1] gt 0
+let replica_duty_ps = (mean(high_rep) - 0.5)*period*1e12
+echo "replica_duty_ps = $&replica_duty_ps"
+
+* replica input: the duty of XP at the replica and the DC left at its gate
+let rx_d = v(rxp) - v(rxn)
+let rg_d = v(xcmprep.gate_p) - v(xcmprep.gate_n)
+let d1 = (mean(rx_d[first,last-1] gt 0) - 0.5)*period*1e12
+let rx_mean = 1e3*mean(rx_d[first,last-1])
+let rg_mean = 1e3*mean(rg_d[first,last-1])
+echo "replica_xp_duty_ps = $&d1"
+echo "replica_xp_dc_mv = $&rx_mean"
+echo "replica_gate_dc_mv = $&rg_mean"
 
 setplot new
 let time_window = {$sampled_plot}.t_window

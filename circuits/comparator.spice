@@ -66,7 +66,7 @@ xcasc_p out1_n vcas casc_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 a
 xcasc_n out1_p vcas casc_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xload1_p vdda out1_p vss sky130_fd_pr__res_high_po w=2.85 l=20.6 $ 2.4 kohm
 xload1_n vdda out1_n vss sky130_fd_pr__res_high_po w=2.85 l=20.6
-xtail1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=152 l=1 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6 $ 380 uA, 38 units
+xtail1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=136 l=1 nf=34 ad=19.72 as=20.88 pd=145.86 ps=154.44 $ 340 uA, 34 units
 
 * interstage coupling, 0.2 MHz
 * Stage 1 stays linear over the tuning swing, so this coupling removes the

@@ -20,11 +20,34 @@ xpdh_n pd_hi pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 xtimer_r pd_n wake vss sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm
 xtimer_c vdda wake vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF, inverted until WAKE passes 0.9 V
 xpre_pa pre_x pd_hi vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre_pb pre wake pre_x vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre_na pre pd_hi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpre_nb pre wake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpren_p pre_n pre vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpren_n pre_n pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_pb pre_wake wake pre_x vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre_na pre_wake pd_hi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_nb pre_wake wake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tuning-start pulse, about 0.3 us after TUNING rises
+* The charging currents start with TUNING and the integrators settle in about
+* 0.3 us, so XP and the reference nodes are held at their bias meanwhile.
+* Otherwise the settling step reaches the replica comparator through three
+* couplings near 0.2 MHz and shifts its crossings for microseconds.
+xstart_r tune_en start_rc vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm
+xstart_c start_rc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+xstart_off start_rc tune_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate_n_p late_n start_rc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate_n_n late_n start_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate_p late late_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate_n late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_pa start_x tune_en_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_pb start late start_x vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_na start tune_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_nb start late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* precharge while either pulse is high
+xpren_pa pren_x pre_wake vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpren_pb pre_n start pren_x vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpren_na pre_n pre_wake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpren_nb pre_n start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_p pre pre_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_n pre pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference select, ref_sel_n = not(sel ? ref_hi : ref_lo) while tuning
 * Out of tuning neither reference reaches the logic, so running references
@@ -52,9 +75,7 @@ xaoi_nd aoi_lo use_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * differential pair of the selected reference
 * The N side goes through a transmission gate in place of the P side's extra
-* inverter, so the two sides switch within a few ps of each other. Out of
-* tuning both NANDs sit high, so the charging current splits evenly and the
-* integrators hold their tuning common mode without a step at TUNING.
+* inverter, so the two sides switch within a few ps of each other.
 xsel_p ref_sel ref_sel_n vlogic vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsel_n ref_sel ref_sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmatch_n ref_sel_d vdda ref_sel_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -75,26 +96,29 @@ xnand_n_nb nand_n_x tune_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA a unit
 xdiode_off ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecouple ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the tail's drain kicks
-xtail_lo tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_lo tail_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_hi tail_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_sel tail sel tail_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_sel tail_lo sel tail_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_on tail tune_en tail_lo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load current, half of the tail's to each side
-xfeed_lo load_g ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_lo feed_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeed_hi feed_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfeed_sel load_g sel feed_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed_sel feed_lo sel feed_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed_on load_g tune_en feed_lo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_d load_g load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_off load_g pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_off load_g tune_en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current-steered integrators
 * The load and tail currents match only to a few percent, so the common mode
-* is held at VCMREF through the 100 kohm leaks, about 10 mV a percent.
+* is held at VCMREF through the leaks. They are low, so that the differential
+* DC that the load mismatch leaves stays near 1 mV and hardly moves with SEL.
 xsteer_p int_p steer_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsteer_n int_n steer_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_p int_p load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_n int_n load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleak_p int_p vcmref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 100 ns with the node
-xleak_n int_n vcmref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xleak_p int_p vcmref vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, 45 ns with the node
+xleak_n int_n vcmref vss sky130_fd_pr__res_high_po w=0.35 l=30
 xint_c_p int_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xint_c_n int_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xshift_p ref_p int_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, shifts the triangle down to 0.3 V
