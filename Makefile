@@ -5,7 +5,7 @@ RUNS := runs/blocks.toml
 BUILD := build
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all ctrl tune test signoff lock fcode-sweep input-thd dff-skew ota-phase runs clean
+.PHONY: all ctrl tune test signoff lock fcode-sweep input-thd input-amplitude dff-skew ota-phase comparator-ac phase-sine runs clean
 
 all: ctrl
 
@@ -36,13 +36,24 @@ fcode-sweep:
 input-thd:
 	signoff sim $(RUNS) input_thd --corner ss_cold
 
+input-amplitude:
+	for corner in $(CORNERS); do signoff sim $(RUNS) input_amplitude --corner $$corner; done
+
 dff-skew:
 	for corner in $(CORNERS); do signoff sim $(RUNS) dff_skew --corner $$corner; done
 
 ota-phase:
 	for corner in $(CORNERS); do signoff sim $(RUNS) ota_phase --corner $$corner; done
 
-runs: fcode-sweep input-thd dff-skew ota-phase
+comparator-ac:
+	for corner in $(CORNERS); do signoff sim $(RUNS) comparator_ac --corner $$corner; done
+
+# the same sine into both phase paths: the skew of comparators, buffers and flip-flop
+# without the replica's waveform; compare with the phase bench at the same corner
+phase-sine:
+	for corner in $(CORNERS); do signoff sim $(RUNS) phase_sine --corner $$corner; done
+
+runs: fcode-sweep input-thd input-amplitude dff-skew ota-phase comparator-ac phase-sine
 
 clean:
 	rm -rf $(BUILD)

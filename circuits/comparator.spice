@@ -94,7 +94,7 @@ xload2_n vdda out2_n vss sky130_fd_pr__res_high_po w=2.85 l=51
 xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 120 uA
 
 * stage 3
-xin3_p out3_n out2_p tail3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2, its offset divides by 9
+xin3_p out3_n out2_p tail3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2, its offset divides by stage 2 gain of 2.6
 xin3_n out3_p out2_n tail3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xload3_p vdda out3_p vss sky130_fd_pr__res_high_po w=1.41 l=51 $ 12 kohm, drops the output to 1.3 V for stage 4
 xload3_n vdda out3_n vss sky130_fd_pr__res_high_po w=1.41 l=51

@@ -119,7 +119,7 @@ xload_p int_p load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.1
 xload_n int_n load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleak_p int_p vcmref vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, 45 ns with the node
 xleak_n int_n vcmref vss sky130_fd_pr__res_high_po w=0.35 l=30
-xint_c_p int_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xint_c_p int_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, with the shift path about 1.3 pF
 xint_c_n int_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xshift_p ref_p int_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, shifts the triangle down to 0.3 V
 xshift_n ref_n int_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -1,4 +1,4 @@
-RODQF comparator small-signal gains
+RODQF comparator: stage gains, bandwidths and offsets at the operating point
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_digital}
