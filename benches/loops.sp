@@ -19,8 +19,8 @@ vf3 f3 0 dc {vdd_digital*(floor(code/8)-2*floor(code/16))}
 vf4 f4 0 dc {vdd_digital*(floor(code/16)-2*floor(code/32))}
 vf5 f5 0 dc {vdd_digital*(floor(code/32)-2*floor(code/64))}
 vf6 f6 0 dc {vdd_digital*(floor(code/64)-2*floor(code/128))}
-xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vf vdda 0 rodqf_dac
-xdacq f0 f1 f2 f3 f4 f5 f6 pd ib_dacq vq vdda 0 rodqf_dac_q
+xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vcmref vf qref vdda 0 rodqf_dac
+xdacq f0 f1 f2 f3 f4 f5 f6 pd ib_dacq qref vcmref vq vdda 0 rodqf_dac_q
 xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ib_core pd a1 a1s a2 a2s vdda 0 rodqf_core_body
 
 * IF side: Gin driven from a 200 ohm differential source at VCMREF
@@ -40,15 +40,14 @@ cnextp bpp 0 50f
 cnextn bpn 0 50f
 xspare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* probes: Middlebrook double injection in both CM sense lines, current injection at each servo
+* probes: Middlebrook double injection in both CM sense lines and in each servo loop (current injection at
+* the servo's output here, voltage injection through VBRK inside the DAC)
 vz1 a1s a1 dc 0 ac 0
 iz1 0 a1 dc 0 ac 0
 vz2 a2s a2 dc 0 ac 0
 iz2 0 a2 dc 0 ac 0
 iinjf 0 vf dc 0 ac 0
-iinjfr 0 xdacf.rep dc 0 ac 0
 iinjq 0 vq dc 0 ac 0
-iinjqr 0 xdacq.xdac.rep dc 0 ac 0
 iinjv 0 xbias.vmid dc 0 ac 0
 
 .control
@@ -109,33 +108,44 @@ while setting lt 2
     echo "pm_{$name}_{$end}_deg = $&pm"
   end
 
-  * servos: T = A P from injection at the output and at the replica drain
+  * servos: Middlebrook double injection at VBRK, the 0 V source between each servo's output and its
+  * replica's triode gates (voltage through VBRK, current into the output)
   foreach number 1 2
     if $number = 1
       set servo = f
-      set rep = xdacf.rep
+      set dac = xdacf
     else
       set servo = q
-      set rep = xdacq.xdac.rep
+      set dac = xdacq
     end
+    alter @v.{$dac}.vbrk[acmag] = 1
+    ac dec 40 1e3 1e9
+    let tvr = real(-v(v$servo) / v({$dac}.vfr))
+    let tvi = imag(-v(v$servo) / v({$dac}.vfr))
+    set tvplot = $curplot
+    alter @v.{$dac}.vbrk[acmag] = 0
     alter @iinj{$servo}[acmag] = 1
     ac dec 40 1e3 1e9
-    let plant = -v($rep) / v(v$servo)
-    set plantplot = $curplot
+    let iv = i(v.{$dac}.vbrk)
+    let ti = -(1 + iv) / iv
+    let tvc = {$tvplot}.tvr + j({$tvplot}.tvi)
+    let loop = (tvc * ti - 1) / (tvc + ti + 2)
     alter @iinj{$servo}[acmag] = 0
-    alter @iinj{$servo}r[acmag] = 1
-    ac dec 40 1e3 1e9
-    let loop = v(v$servo) / v($rep) * {$plantplot}.plant
-    alter @iinj{$servo}r[acmag] = 0
     let loopmag = mag(loop)
     let loopdeg = 180 / pi * cph(loop)
+    let dc_db = 20 * log10(loopmag[0])
+    echo "loop_gain_servo_{$servo}_{$end}_db = $&dc_db"
     let phase_at_ugb = -360
-    meas ac phase_at_ugb find loopdeg when loopmag=1 fall=1
-    if phase_at_ugb lt -359
-      echo "loops: servo $servo at the $end code has no unity-gain crossing"
-      quit 1
+    if loopmag[0] gt 1
+      meas ac phase_at_ugb find loopdeg when loopmag=1 fall=1
     end
-    let pm = 180 + phase_at_ugb
+    if phase_at_ugb lt -359
+      * a servo held at its rail has no loop gain: reported as no margin at all
+      echo "loops: servo $servo at the $end code has no unity-gain crossing"
+      let pm = 0
+    else
+      let pm = 180 + phase_at_ugb
+    end
     echo "phase_margin_deg = $&pm"
     echo "pm_servo_{$servo}_{$end}_deg = $&pm"
   end

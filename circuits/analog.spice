@@ -5,8 +5,8 @@
 
 * bias and control voltages
 xbias iref pd vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vdda vss rodqf_bias
-xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vf vdda vss rodqf_dac
-xdacq q0 q1 q2 q3 q4 q5 q6 pd ib_dacq vq vdda vss rodqf_dac_q
+xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vcmref vf qref vdda vss rodqf_dac
+xdacq q0 q1 q2 q3 q4 q5 q6 pd ib_dacq qref vcmref vq vdda vss rodqf_dac_q
 
 * signal path
 xinmain inp inn ref_lo ref_hi sel tuning pd vcmref xp xn vdda vss rodqf_input

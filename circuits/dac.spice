@@ -1,4 +1,18 @@
-* Equal-ratio conductance DAC with triode-replica servo
+* RODQF tuning DACs: equal-ratio current DACs whose servos hold the transconductance of replica slices
+*
+* Each servo drives a replica slice pair, one side at VCMREF + dV and one at VCMREF - dV, and sets the
+* triode gate (VF or VQ) so that the pair's current difference equals the DAC current. The slices are the
+* core's own, so gm = I_DAC / (2 dV N) for N slices a side, and dV = VDDA/18 comes from a resistor ratio.
+* f0 at a code then moves only with VDDA, the capacitors and what the slice's gm at a large step leaves
+* over the corners.
+*
+* Servo, the same in both DACs:
+*   side A (gate VP) sinks I_A from node RA, side B (gate VN) sinks I_B from node RB
+*   the DAC sources I_DAC into RA, so the cascode above RA carries I_A - I_DAC
+*   that current is mirrored onto YB, where cascode B takes I_B: YB rises when I_A - I_B > I_DAC
+*   a PMOS common-source stage from YB drives the triode gate, Miller-compensated from YB
+* Both cascodes carry the same current when the loop holds, so RA and RB sit at the same voltage and the
+* two replica sides see the same drain voltage.
 
 * Logic gates for the segment decoder, on VDDA
 * Minimum width. PMOS L=0.35 because at L=0.15 each one leaks 30 nA at ff_hot.
@@ -59,30 +73,10 @@ xna2 y a2 low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 xnb low b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
 
-* The output current is piecewise exponential. b6..b4 pick a segment s, and
-* every segment below s goes to the replica. Segment s itself is split by a
-* 16-unit divider under b3..b0, so each segment is 16 equal steps and the
-* segments grow by the same ratio (about 1.17). We chose this over a chain of
-* switched mirrors because it is monotonic by construction and needs only one
-* mirror, so it wakes quickly. The price is a step that varies by 8% inside a
-* segment (about 0.9% to 1.1% in conductance).
-*
-* Range and centre: ubase and useg0..useg7 are unit counts of the PMOS array.
-* Each segment is (ratio - 1) times the current below it, rounded, so code 0
-* is ubase units and code 127 about 3.5 ubase. ndiode sets the unit current
-* (10 uA / ndiode), so code 64 carries 10 uA * 108 / ndiode, 11.9 uA with 91.
-* Code 0 gives 27 MHz at tt, just under the 28 MHz of the tuning range, and
-* the slow corners need the top codes to reach 40 MHz at all, since the
-* servo copies the triode conductance but not the input devices' gm.
-* A higher top current leaves no headroom for VF at code 127 at ss_hot.
-.subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vout vdda vss
-+ ubase=58 useg0=10 useg1=11 useg2=13 useg3=16 useg4=18 useg5=22 useg6=25 useg7=29 ndiode=91
-
-* Power-down polarity
-xipd1 pd pdb vdda vss rodqf_dac_inv
-xipd2 pdb pda vdda vss rodqf_dac_inv
-
-* Bit buffers: nb is the complement, pb the true bit at VDDA level
+* Segment decoder. The code is 16 s + d: b6..b4 pick the segment s, b3..b0 the sixteenths d.
+* t(j) = (s > j) with complement nt(j); sel(j) is low when s = j. nb and pb are the bits at VDDA level.
+.subckt rodqf_dac_decode b0 b1 b2 b3 b4 b5 b6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6
++ nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 vdda vss
 xib0 b0 nb0 vdda vss rodqf_dac_inv
 xib1 b1 nb1 vdda vss rodqf_dac_inv
 xib2 b2 nb2 vdda vss rodqf_dac_inv
@@ -97,8 +91,6 @@ xjb3 nb3 pb3 vdda vss rodqf_dac_inv
 xjb4 nb4 pb4 vdda vss rodqf_dac_inv
 xjb5 nb5 pb5 vdda vss rodqf_dac_inv
 xjb6 nb6 pb6 vdda vss rodqf_dac_inv
-
-* Thermometer t(j) = (s > j), with complement nt(j)
 xt0 pb4 pb5 pb6 nt0 vdda vss rodqf_dac_nor3
 xt1 pb5 pb6 nt1 vdda vss rodqf_dac_nor2
 xt2 pb5 pb4 pb6 nt2 vdda vss rodqf_dac_aoi21
@@ -110,161 +102,293 @@ xu1 nt1 t1 vdda vss rodqf_dac_inv
 xu2 nt2 t2 vdda vss rodqf_dac_inv
 xu4 nt4 t4 vdda vss rodqf_dac_inv
 xu5 nt5 t5 vdda vss rodqf_dac_inv
-xu6 nt6 t6 vdda vss rodqf_dac_inv
-
-* Active segment select, low when s = j
 xd1 t0 nt1 sel1 vdda vss rodqf_dac_nand2
 xd2 t1 nt2 sel2 vdda vss rodqf_dac_nand2
 xd3 t2 nb6 sel3 vdda vss rodqf_dac_nand2
 xd4 pb6 nt4 sel4 vdda vss rodqf_dac_nand2
 xd5 t4 nt5 sel5 vdda vss rodqf_dac_nand2
 xd6 t5 nt6 sel6 vdda vss rodqf_dac_nand2
-
-* Bias mirror from ibias: 2.5 uA a unit of W/L 2 keeps VGS near 0.75 V
-xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* array diode feed 10 uA, tail bias 5 uA, output stage sink 15 uA
-xna pgc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnt ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xns vout ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* PMOS current array, unit W=0.5 L=1 at about 0.22 uA
-* Diode and cascode: the cascode (gate low) holds the diode drain at the same
-* potential as the array drains, so the unit current does not move with VDS.
-* Cascodes are sized to the current density of the segment switches.
-xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpdc pgc pda pgd vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-* base current, always to the replica
-xpb dbase pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={ubase} mult={ubase} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpbc rep pda dbase vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* segments
-xps0 dseg0 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg0} mult={useg0} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps1 dseg1 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg1} mult={useg1} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps2 dseg2 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg2} mult={useg2} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps3 dseg3 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg3} mult={useg3} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps4 dseg4 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg4} mult={useg4} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps5 dseg5 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg5} mult={useg5} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps6 dseg6 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg6} mult={useg6} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xps7 dseg7 pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 m={useg7} mult={useg7} as=0.145 ad=0.145 ps=1.58 pd=1.58
-
-* Segment steering. An on switch has its gate at 0 V and runs saturated, so it
-* also cascodes its segment. W/L 1.7 matches the divider's current density.
-xso0 rep nt0 dseg0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso1 rep nt1 dseg1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso2 rep nt2 dseg2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso3 rep nb6 dseg3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso4 rep nt4 dseg4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso5 rep nt5 dseg5 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xso6 rep nt6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv0 div t0 dseg0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv1 div sel1 dseg1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv2 div sel2 dseg2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv3 div sel3 dseg3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv4 div sel4 dseg4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv5 div sel5 dseg5 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv6 div sel6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsv7 div nt6 dseg7 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd1 vss t0 dseg1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd2 vss t1 dseg2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd3 vss t2 dseg3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd4 vss pb6 dseg4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd5 vss t4 dseg5 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd6 vss t5 dseg6 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsd7 vss t6 dseg7 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-
-* Divider of the active segment, 8:4:2:1 plus one unit always dumped
-* W=0.42 L=4 units sit near 0.2 V overdrive, so a unit matches to about 5%.
-xv3o rep nb3 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 mult=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv3d vss pb3 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 mult=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv2o rep nb2 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 mult=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv2d vss pb2 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 mult=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv1o rep nb1 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 mult=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv1d vss pb1 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 mult=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv0o rep nb0 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xv0d vss pb0 div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xvt vss pda div vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* Replica of the core's degeneration unit
-xrep rep vout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* Output load. The servo is compensated for about 3 pF on VF, and the core's
-* gates alone are under 1 pF, so the loop rang at low codes at ff_cold.
-xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-
-* Drain reference VDDA/9, 2 uA through nine equal segments
-* The switch sits at the bottom, so that VREF rises to VDDA in power-down and
-* holds the input pair off.
-xr1 vdda r1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr8 r7 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr9 vref rbot vss sky130_fd_pr__res_high_po w=0.35 l=100
-* W=4 keeps the switch under 0.5% of a segment
-xrsw rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* Servo amplifier, first stage
-* PMOS pair because both inputs sit near 0.2 V. Wells tied to the tail to
-* keep the threshold down for headroom at ss_cold.
-xpt ptail ptail vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* tail 10 uA, wide for a low saturation voltage
-xptl tail ptail vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* W=3 L=1 pair at 5 uA each, about 0.15 V overdrive
-* 10 kohm degeneration sets gm near 70 uS and cuts its spread with temperature
-xm1 xload vref sa tail sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm2 yout rep sb tail sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xrsa tail sa vss sky130_fd_pr__res_high_po w=0.35 l=9
-xrsb tail sb vss sky130_fd_pr__res_high_po w=0.35 l=9
-* NMOS load, L=2 for low mismatch and output conductance. A larger pair and
-* load (for less offset) dropped the margin at ff_cold to 29 degrees.
-xml1 xload xload vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xml2 yout xload vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* Second stage, PMOS common source so that VF can be pulled up fast on wake-up
-* W=10 L=0.5 runs near weak inversion at 15 uA for the most gm per current.
-* The source switch lets YOUT rest at 0 V in power-down, so the stage starts
-* fully on instead of first slewing YOUT down through the Miller capacitor.
-* W=10 drops under 10 mV, L=0.35 against leakage in power-down
-xmsw vsrc pda vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmo vout yout vsrc vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-
-* Slew boost: while the replica drain is far above VREF (VF too low, as on
-* wake-up) this pulls YOUT down hard. It is off once the drain is back near
-* 0.2 V, where it leaks only nanoamperes into YOUT (L=0.5 for that).
-xbst1 yout rep bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* limited to 20 uA by the bias mirror, and off until ibias is up
-xbst2 bst ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* Miller compensation with a nulling resistor, 1.2 pF below code 64 and
-* 0.4 pF above. The loop gain through the replica falls about 3.5 times from
-* code 0 to 127, so the upper half gets the smaller capacitor to keep the loop
-* bandwidth more even. Switching the tail instead moved the offset by 0.7 mV.
-xcc cz vout sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
-xccs czs nb6 cz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcc2 czs vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrz yout cz vss sky130_fd_pr__res_high_po w=0.35 l=35
-
-* Power-down clamps, minimum length where they only need to hold a node
-xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkv vout pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xky yout pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* L=0.35 on the PMOS clamps, because at L=0.15 they leak 30 nA at ff_hot
-xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkt ptail pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* Estimated wire loads
-cwrep rep vss 20f
-cwdiv div vss 10f
-cwpg pgc vss 30f
-cwvref vref vss 5f
 .ends
 
-* Q DAC: the same cell behind inverted bits, so that a higher QCODE lowers Gq
-* and raises Q. The unit current is 8% higher than the F DAC's because Gq
-* locks at a somewhat higher conductance per unit than G1 and G2.
-.subckt rodqf_dac_q b0 b1 b2 b3 b4 b5 b6 pd ibias vout vdda vss
+* Inverter whose low level is VLOW (the cascode gate PCAS), for the gates of the divider devices
+.subckt rodqf_dac_lsinv a y vlow vdda vss
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn y a vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends
+
+* Current array: base plus eight segments of PMOS units W=0.5 L=0.5 on gate PG, steered by the decoder.
+* Code 16 s + d gives base + segments 0..s-1 + d/16 of segment s, monotonic by construction. Each step
+* inside segment s is useg(s)/16 units, so a segment of ratio r has steps from (r-1)/16 down to
+* (r-1)/16/r. Every group has an LVT cascode on PCAS at the same current density, so all unit drains sit
+* at one voltage whether the group is divided, fully on or at the diode. PC is low when the DAC runs.
+.subckt rodqf_dac_array pg pcas pc out vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3
++ ubase=400 useg0=108 useg1=40 useg2=43 useg3=47 useg4=50 useg5=54 useg6=59 useg7=63
+xpbase dbase pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ubase} mult={ubase} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg0 dseg0 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg0} mult={useg0} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg1 dseg1 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg1} mult={useg1} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg2 dseg2 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg2} mult={useg2} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg3 dseg3 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg3} mult={useg3} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg4 dseg4 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg4} mult={useg4} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg5 dseg5 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg5} mult={useg5} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg6 dseg6 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg6} mult={useg6} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpseg7 dseg7 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg7} mult={useg7} as=0.145 ad=0.145 ps=1.58 pd=1.58
+* cascodes on PCAS, W/L of 0.1 a unit: the unit drains sit at VDDA - 0.5 V in every state
+xcbase out pcas dbase vdda sky130_fd_pr__pfet_01v8_lvt w={ubase*0.05} l=0.5 as={ubase*0.0145} ad={ubase*0.0145} ps={ubase*0.1+0.58} pd={ubase*0.1+0.58}
+xcseg0 eseg0 pcas dseg0 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg0*0.05,0.42)} l=0.5 as={useg0*0.0145} ad={useg0*0.0145} ps={useg0*0.1+0.58} pd={useg0*0.1+0.58}
+xcseg1 eseg1 pcas dseg1 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg1*0.05,0.42)} l=0.5 as={useg1*0.0145} ad={useg1*0.0145} ps={useg1*0.1+0.58} pd={useg1*0.1+0.58}
+xcseg2 eseg2 pcas dseg2 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg2*0.05,0.42)} l=0.5 as={useg2*0.0145} ad={useg2*0.0145} ps={useg2*0.1+0.58} pd={useg2*0.1+0.58}
+xcseg3 eseg3 pcas dseg3 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg3*0.05,0.42)} l=0.5 as={useg3*0.0145} ad={useg3*0.0145} ps={useg3*0.1+0.58} pd={useg3*0.1+0.58}
+xcseg4 eseg4 pcas dseg4 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg4*0.05,0.42)} l=0.5 as={useg4*0.0145} ad={useg4*0.0145} ps={useg4*0.1+0.58} pd={useg4*0.1+0.58}
+xcseg5 eseg5 pcas dseg5 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg5*0.05,0.42)} l=0.5 as={useg5*0.0145} ad={useg5*0.0145} ps={useg5*0.1+0.58} pd={useg5*0.1+0.58}
+xcseg6 eseg6 pcas dseg6 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg6*0.05,0.42)} l=0.5 as={useg6*0.0145} ad={useg6*0.0145} ps={useg6*0.1+0.58} pd={useg6*0.1+0.58}
+xcseg7 eseg7 pcas dseg7 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg7*0.05,0.42)} l=0.5 as={useg7*0.0145} ad={useg7*0.0145} ps={useg7*0.1+0.58} pd={useg7*0.1+0.58}
+* segments below s to the output through their cascodes; segment s straight from its units to the
+* divider, whose devices cascode it; segments above s left open (no current). The switches to the
+* divider are standard-threshold: as LVT devices they leaked several uA from the open segments at ff_hot.
+xso0 out nt0 eseg0 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso1 out nt1 eseg1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso2 out nt2 eseg2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso3 out nb6 eseg3 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso4 out nt4 eseg4 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso5 out nt5 eseg5 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso6 out nt6 eseg6 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsv0 div t0 dseg0 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv1 div sel1 dseg1 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv2 div sel2 dseg2 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv3 div sel3 dseg3 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv4 div sel4 dseg4 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv5 div sel5 dseg5 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv6 div sel6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsv7 div nt6 dseg7 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* divider of the active segment, 8:4:2:1 plus one unit always dumped: sixteenths d of the segment.
+* Its LVT devices have their gates at PCAS when on and at VDDA when off, so DIV sits where the
+* cascodes hold the unit drains.
+xlo0 pb0 go0 pcas vdda vss rodqf_dac_lsinv
+xld0 nb0 gd0 pcas vdda vss rodqf_dac_lsinv
+xlo1 pb1 go1 pcas vdda vss rodqf_dac_lsinv
+xld1 nb1 gd1 pcas vdda vss rodqf_dac_lsinv
+xlo2 pb2 go2 pcas vdda vss rodqf_dac_lsinv
+xld2 nb2 gd2 pcas vdda vss rodqf_dac_lsinv
+xlo3 pb3 go3 pcas vdda vss rodqf_dac_lsinv
+xld3 nb3 gd3 pcas vdda vss rodqf_dac_lsinv
+xlt pcn gt pcas vdda vss rodqf_dac_lsinv
+xlp pc pcn vdda vss rodqf_dac_inv
+xv3o out go3 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv3d vss gd3 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv2o out go2 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv2d vss gd2 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv1o out go1 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv1d vss gd1 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv0o out go0 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv0d vss gd0 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xvt vss gt div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cwdiv div vss 10f
+.ends
+
+* Replica step VCMREF +- dV, dV = VDDA/18, and the cascode gate VC
+* Each half is nine equal resistors, eight from the rail to the tap and one from the tap to VCMREF, so
+* VP - VN = (VDDA - VCMREF)/9 + VCMREF/9 = VDDA/9 whatever the VCMREF buffer's offset, and the pair's
+* centre follows VCMREF. W=1 L=140 segments (about 45 kohm each, 2.2 uA) match to 0.2%. VC sits three
+* segments above VP, VT four below VN. Both ends are switched, so VP, VN and VC fall to VCMREF (0 V) in power-down.
+.subckt rodqf_dac_step vdda vcmref vp vn vc vt pda pdb vss
+xrt0 rtop t7 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt1 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt2 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt3 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt4 t4 vc vss sky130_fd_pr__res_high_po w=1 l=140
+xrt5 vc t2 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt6 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=140
+xrt7 t1 vp vss sky130_fd_pr__res_high_po w=1 l=140
+xrp vp vcmref vss sky130_fd_pr__res_high_po w=1 l=140
+xrn vcmref vn vss sky130_fd_pr__res_high_po w=1 l=140
+xrb0 vn b1 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb1 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb2 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb3 b3 vt vss sky130_fd_pr__res_high_po w=1 l=140
+xrb4 vt b5 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb5 b5 b6 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb6 b6 b7 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb7 b7 rbot vss sky130_fd_pr__res_high_po w=1 l=140
+xswt rtop pda vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xswb rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends
+
+* Servo amplifier
+* DA: PMOS diode of cascode A's current; its mirror and cascode B meet at YB. MO drives the triode gate
+* from YB, with a source switch so that YB can rest at 0 V in power-down and MO starts fully on.
+* Miller capacitor CC with nulling resistor RZ from YB to the output. NB is the NMOS bias gate (2.5 uA a
+* W=2 L=1 unit) for the output stage sink of nsink units.
+.subckt rodqf_dac_amp da yb vout nb pda vdda vss md=6 mdd=24 ldd=0.5 mo=7 nsink=20 ccw=55 rzl=3
+* self-cascoded mirror: the source-side devices run near triode under drain-side devices of four
+* times their W/L, so the mirror's output resistance is high and YB can sit anywhere above DA
+xpds xd da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpdd da da xd vdda sky130_fd_pr__pfet_01v8_lvt w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpms xm da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpmd yb da xm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmsw vsrc pda vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmo vout yb vsrc vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m={mo} mult={mo} as=1.45 ad=1.45 ps=10.58 pd=10.58
+xns vout nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={nsink} mult={nsink} as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrz yb cz vss sky130_fd_pr__res_high_po w=0.35 l={rzl}
+xcc cz vout sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+* power-down clamps: YB and the output to 0 V
+xky yb pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkv vout pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cwyb yb vss 10f
+.ends
+
+* F DAC: FCODE to VF
+* Range: 400 units at code 0, segment 0 of 1.27 (1.5% steps), segments 1 to 6 of 1.079 (0.48% steps
+* over the middle 96 codes) and segment 7 of 1.079, with ndiode units carrying the 10 uA of IBIAS.
+* ISHD sources an eighth of the DAC current, the reference of the Q DAC.
+.subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vcmref vout ishd vdda vss
++ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=136
+
+* power-down polarity
+xipd1 pd pdb vdda vss rodqf_dac_inv
+xipd2 pdb pda vdda vss rodqf_dac_inv
+
+xdec b0 b1 b2 b3 b4 b5 b6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 vdda vss rodqf_dac_decode
+
+* IBIAS: 2.5 uA a W=2 L=1 unit. 20 uA to the array's diode (its gate wakes in 0.15 us), 2.5 uA to the
+* cascode bias, 50 uA to the servo's output stage.
+xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xna pgc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* cascode gate: a standard-threshold diode, so the LVT cascodes hold the unit drains about one threshold
+* difference (0.45 to 0.6 V) below VDDA
+xpcs pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* array diode, cascoded like every group of the array
+xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndiode*0.0145} ad={ndiode*0.0145} ps={ndiode*0.1+0.58} pd={ndiode*0.1+0.58}
+xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
++ useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
+* shadow: an eighth of every group (cumulative counts rounded), the Q DAC's reference
+xshd pgc pcas pda ishd vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase=53 useg0=14 useg1=5 useg2=6 useg3=7
++ useg4=7 useg5=7 useg6=9 useg7=18
+
+xstep vdda vcmref vp vn vc vt pda pdb vss rodqf_dac_step
+
+* replica: 20 slices a side, each an input finger 0.8/0.5 over a triode unit 1/1 on VF, as in rodqf_ota
+* (common-centroid when drawn). The triode gates VFR join the output through VBRK, a 0 V source where the
+* loop bench breaks the servo loop.
+vbrk vfr vout 0
+xraf0 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf1 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf2 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf3 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf4 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf5 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf6 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf7 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf8 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf9 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf10 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf11 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf12 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf13 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf14 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf15 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf16 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf17 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf18 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf19 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrau0 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau1 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau2 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau3 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau4 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau5 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau6 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau7 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau8 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau9 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau10 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau11 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau12 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau13 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau14 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau15 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau16 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau17 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau18 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrau19 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbf0 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf1 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf2 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf3 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf4 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf5 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf6 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf7 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf8 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf9 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf10 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf11 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf12 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf13 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf14 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf15 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf16 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf17 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf18 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf19 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbu0 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu1 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu2 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu3 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu4 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu5 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu6 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu7 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu8 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu9 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu10 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu11 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu12 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu13 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu14 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu15 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu16 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu17 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu18 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbu19 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* cascodes: both carry I_B once the loop holds
+xca da vc ra vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* start-up: while side A carries less than the DAC current, RA rises towards VDDA - 0.5 V and the excess
+* DAC current flows through XBD and is mirrored onto YB, which pulls the output stage on. VT is VN/2, so
+* XBD conducts from RA - VT = 0.8 V and is off (VSG at most 0.1 V) once the loop holds RA near 0.45 V.
+xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=7 nsink=20 ccw=55 rzl=3
+
+* power-down clamps
+xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* L=0.35 on the PMOS clamp, because at L=0.15 it leaks 30 nA at ff_hot
+xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* estimated wire loads
+cwra ra vss 30f
+cwrb rb vss 20f
+cwda da vss 20f
+cwpg pgc vss 30f
+.ends
+
+* Q DAC: QCODE to VQ, on a reference that follows the F DAC current
+* ISHD (an eighth of the F DAC current) is mirrored into the diode of a second array, so the Q DAC current
+* and with it Gq/G depend on QCODE alone. The bits are inverted, so that a higher QCODE lowers Gq and
+* raises Q. Range: 120 units at inverted code 0 and eight segments of 1.21 (1.2% steps, 4.5:1 in all).
+* The replica is 4 slices a side of Gq's slice (fingers 0.7/0.5 and 0.6/0.5 over one triode unit, as
+* in rodqf_ota_q), both fingers into the replica drain.
+.subckt rodqf_dac_q b0 b1 b2 b3 b4 b5 b6 pd ibias ishd vcmref vout vdda vss
++ ubase=120 useg0=25 useg1=31 useg2=37 useg3=44 useg4=55 useg5=65 useg6=79 useg7=96 ndiode=350
+
+xipd1 pd pdb vdda vss rodqf_dac_inv
+xipd2 pdb pda vdda vss rodqf_dac_inv
 xi0 b0 n0 vdda vss rodqf_dac_inv
 xi1 b1 n1 vdda vss rodqf_dac_inv
 xi2 b2 n2 vdda vss rodqf_dac_inv
@@ -272,5 +396,64 @@ xi3 b3 n3 vdda vss rodqf_dac_inv
 xi4 b4 n4 vdda vss rodqf_dac_inv
 xi5 b5 n5 vdda vss rodqf_dac_inv
 xi6 b6 n6 vdda vss rodqf_dac_inv
-xdac n0 n1 n2 n3 n4 n5 n6 pd ibias vout vdda vss rodqf_dac ndiode=84
+xdec n0 n1 n2 n3 n4 n5 n6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 vdda vss rodqf_dac_decode
+
+* reference from the F DAC, mirrored 1:2 into the array diode
+xnr ishd ishd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnra pgc ishd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndiode*0.0145} ad={ndiode*0.0145} ps={ndiode*0.1+0.58} pd={ndiode*0.1+0.58}
+xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
++ useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
+
+* IBIAS: 2.5 uA a W=2 L=1 unit, 2.5 uA to the cascode bias and 10 uA to the servo's output stage
+xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcs pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+xstep vdda vcmref vp vn vc vt pda pdb vss rodqf_dac_step
+
+* replica: 4 Gq slices a side; VBRK as in the F DAC
+vbrk vfr vout 0
+xraf0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrac0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrau0 sa0 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xraf1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrac1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrau1 sa1 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xraf2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrac2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrau2 sa2 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xraf3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrac3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrau3 sa3 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbf0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrbc0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbu0 sb0 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbf1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrbc1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbu1 sb1 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbf2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrbc2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbu2 sb2 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbf3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xrbc3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbu3 sb3 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xca da vc ra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* start-up as in the F DAC
+xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=3 mdd=12 ldd=0.5 mo=3 nsink=8 ccw=28 rzl=6
+
+xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xks ishd pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+cwra ra vss 20f
+cwrb rb vss 10f
+cwda da vss 10f
+cwpg pgc vss 30f
 .ends

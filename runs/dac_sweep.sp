@@ -1,91 +1,92 @@
-DAC static transfer, replica conductance and VF at every code
+DAC static transfer: the F DAC current, its eighth (the Q DAC reference), VF and VQ at every code
 
-* Supplies
+* Supplies and IREF as in the fixture: 10 uA from a source of its own with 1 Mohm across it
 vdda vdda 0 {vdd}
-.csparam vddd = {vdd_digital}
-
-* IREF from a current source with its own impedance
-iiref 0 iref 10u
-rirefsrc iref 0 20meg
-cirefsrc iref 0 1p
 vpd pd 0 0
+vrefsupply refsupply 0 dc {vdd}
+iiref refsupply iref dc 10u
+riref refsupply iref 1meg
 
 * Bias block and the consumers' NMOS diodes
 xbias iref pd vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vdda 0 rodqf_bias
 xlcore ib_core ib_core 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xldacq ib_dacq ib_dacq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlcmpm ib_cmpm ib_cmpm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlcmpr ib_cmpr ib_cmpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlspare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Code source: the swept value is decoded into seven bits, each through 1 kohm
+* Code source: the swept value is decoded into seven bits, the same code on both DACs
 vcode code 0 0
-bb0 s0 0 v = {vdd_digital} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
-bb1 s1 0 v = {vdd_digital} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
-bb2 s2 0 v = {vdd_digital} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
-bb3 s3 0 v = {vdd_digital} * (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
-bb4 s4 0 v = {vdd_digital} * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
-bb5 s5 0 v = {vdd_digital} * (floor(v(code)/32 + 1e-3) - 2*floor(v(code)/64 + 1e-3))
-bb6 s6 0 v = {vdd_digital} * (floor(v(code)/64 + 1e-3) - 2*floor(v(code)/128 + 1e-3))
-rb0 s0 b0 1k
-rb1 s1 b1 1k
-rb2 s2 b2 1k
-rb3 s3 b3 1k
-rb4 s4 b4 1k
-rb5 s5 b5 1k
-rb6 s6 b6 1k
+bb0 b0 0 v = {vdd} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
+bb1 b1 0 v = {vdd} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+bb2 b2 0 v = {vdd} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+bb3 b3 0 v = {vdd} * (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+bb4 b4 0 v = {vdd} * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+bb5 b5 0 v = {vdd} * (floor(v(code)/32 + 1e-3) - 2*floor(v(code)/64 + 1e-3))
+bb6 b6 0 v = {vdd} * (floor(v(code)/64 + 1e-3) - 2*floor(v(code)/128 + 1e-3))
 
-xdac b0 b1 b2 b3 b4 b5 b6 pd ib_dacf vout vdda 0 rodqf_dac
+* the eighth of the F DAC current reaches the Q DAC through vsh
+xdacf b0 b1 b2 b3 b4 b5 b6 pd ib_dacf vcmref vf qref vdda 0 rodqf_dac
+vsh qref qrefq 0
+xdacq b0 b1 b2 b3 b4 b5 b6 pd ib_dacq qrefq vcmref vq vdda 0 rodqf_dac_q
 
-* Core gate load on VF: 16 degeneration units and wiring, about 3 pF in all
-xlgate 0 vout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-clwire vout 0 2.8p
+* A copy of the F array on the F DAC's own gate, cascode bias and decoder, into 0.45 V (where the servo
+* holds the replica drain): the F DAC current itself
+vcopy rcopy 0 0.45
+xcopy xdacf.pgc xdacf.pcas xdacf.pda rcopy vdda 0 xdacf.nt0 xdacf.nt1 xdacf.nt2 xdacf.nb6 xdacf.nt4 xdacf.nt5
++ xdacf.nt6 xdacf.t0 xdacf.sel1 xdacf.sel2 xdacf.sel3 xdacf.sel4 xdacf.sel5 xdacf.sel6 xdacf.nb0 xdacf.nb1
++ xdacf.nb2 xdacf.nb3 xdacf.pb0 xdacf.pb1 xdacf.pb2 xdacf.pb3 rodqf_dac_array ubase=420 useg0=113 useg1=44
++ useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147
 
-* Probe unit: same gate and drain voltage as the replica, so it carries the replica current
-eprobe pdrive 0 xdac.rep 0 1
-vprobe pdrive pdrain 0
-xprobe pdrain vout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Core gate loads: 69 triode units on VF, 2 on VQ
+xlgatef 0 vf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=69 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlgateq 0 vq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .control
 set num_threads=1
 dc vcode 0 127 1
-
-* Replica conductance and current
-let irep = i(vprobe)
-let grep = irep / v(xdac.rep)
-let gus = grep * 1e6
-let vf = v(vout)
-
-* Step statistics
-let ratio = grep[127] / grep[0]
-let steps = 100 * (grep[1,127] / grep[0,126] - 1)
-let step_mean = 100 * (ratio^(1/127) - 1)
-let step_max = vecmax(steps)
-let step_min = vecmin(steps)
-let step_worst_dev = 100 * vecmax(abs(steps / step_mean - 1))
-
-let g0 = gus[0]
-let g64 = gus[64]
-let g127 = gus[127]
-let icode64 = irep[64] * 1e6
-let vf0 = vf[0]
-let vf64 = vf[64]
-let vf127 = vf[127]
-echo "g_code0_us = $&g0"
-echo "g_code64_us = $&g64"
-echo "g_code127_us = $&g127"
-echo "i_code64_ua = $&icode64"
+let ishd = i(vsh)
+let icopy = -i(vcopy)
+let idac_ua = 1e6 * icopy
+let ishd_ua = 1e6 * ishd
+let steps = 100 * (icopy[1,127] / icopy[0,126] - 1)
+let ssteps = 100 * (ishd[1,127] / ishd[0,126] - 1)
+let mid = steps[16,111]
+let k = 0
+while k lt 128
+  let a = idac_ua[k]
+  let b = v(vf)[k]
+  let c = v(vq)[k]
+  let d = ishd_ua[k]
+  echo "code $&k idac_ua $&a vf $&b vq $&c ishadow_ua $&d"
+  let k = k + 1
+end
+let i0 = idac_ua[0]
+let i64 = idac_ua[64]
+let i127 = idac_ua[127]
+let ratio = i127 / i0
+let mid_max = vecmax(mid)
+let mid_min = vecmin(mid)
+let all_min = vecmin(steps)
+let sh_min = vecmin(ssteps)
+let sh_max = vecmax(ssteps)
+let shratio = ishd[64] / icopy[64]
+echo "ishadow_step_min_pct = $&sh_min"
+echo "ishadow_step_max_pct = $&sh_max"
+echo "ishadow_ratio_code64 = $&shratio"
+echo "idac_code0_ua = $&i0"
+echo "idac_code64_ua = $&i64"
+echo "idac_code127_ua = $&i127"
+echo "idac_range = $&ratio"
+echo "idac_step_mid_max_pct = $&mid_max"
+echo "idac_step_mid_min_pct = $&mid_min"
+echo "idac_step_min_pct = $&all_min"
+let vf0 = v(vf)[0]
+let vf127 = v(vf)[127]
+let vq0 = v(vq)[0]
+let vq127 = v(vq)[127]
 echo "vf_code0_v = $&vf0"
-echo "vf_code64_v = $&vf64"
 echo "vf_code127_v = $&vf127"
-echo "range_ratio = $&ratio"
-echo "step_mean_pct = $&step_mean"
-echo "step_max_pct = $&step_max"
-echo "step_min_pct = $&step_min"
-echo "step_worst_dev_pct = $&step_worst_dev"
-let vrepmax = vecmax(v(xdac.rep))
-let vrepmin = vecmin(v(xdac.rep))
-echo "vrep_min_v = $&vrepmin"
-echo "vrep_max_v = $&vrepmax"
+echo "vq_code0_v = $&vq0"
+echo "vq_code127_v = $&vq127"
 .endc
 .end
