@@ -214,13 +214,15 @@ xswb rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58
 .ends
 
 * Servo amplifier
-* DA: PMOS diode of cascode A's current; its mirror and cascode B meet at YB. MO drives the triode gate
-* from YB, with a source switch so that YB can rest at 0 V in power-down and MO starts fully on.
-* Miller capacitor CC with nulling resistor RZ from YB to the output. NB is the NMOS bias gate (2.5 uA a
-* W=2 L=1 unit) for the output stage sink of nsink units.
+* DA: PMOS diode of cascode A's current; its mirror and cascode B meet at YB. MO (LVT, near weak
+* inversion, so that VF reaches VDDA - 0.1 V) drives the triode gate from YB, with a source switch so that
+* YB can rest at 0 V in power-down and MO starts fully on. Miller capacitor CC with nulling resistor RZ
+* from YB to the output; RZ above 1/gm(MO) puts the zero in the left half plane near 15 MHz. NB is the
+* NMOS bias gate (2.5 uA a W=2 L=1 unit) for the output stage sink of nsink units.
 .subckt rodqf_dac_amp da yb vout nb pda vdda vss md=6 mdd=24 ldd=0.5 mo=7 nsink=20 ccw=55 rzl=3
-* self-cascoded mirror: the source-side devices run near triode under drain-side devices of four
-* times their W/L, so the mirror's output resistance is high and YB can sit anywhere above DA
+* self-cascoded mirror: the source-side devices run near triode under drain-side devices of eight
+* times their W/L, so the mirror's output resistance is high and YB can sit above DA. A plain mirror
+* at L=1 lost 13% of its current at ff_hot, where MO's VSG leaves YB 0.35 V below VDDA.
 xpds xd da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
 xpdd da da xd vdda sky130_fd_pr__pfet_01v8_lvt w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
 xpms xm da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -237,11 +239,14 @@ cwyb yb vss 10f
 .ends
 
 * F DAC: FCODE to VF
-* Range: 400 units at code 0, segment 0 of 1.27 (1.5% steps), segments 1 to 6 of 1.079 (0.48% steps
-* over the middle 96 codes) and segment 7 of 1.079, with ndiode units carrying the 10 uA of IBIAS.
+* Range: 420 units at code 0, segment 0 of 1.27 (1.5% steps over codes 0 to 16), segments 1 to 6 of
+* 1.083 (0.46 to 0.52% current steps over the middle 96 codes, 0.43 to 0.50% in f0, since f0 follows
+* the current to the power 0.86 to 0.95) and segment 7 of 1.17 (1% steps), with ndiode units carrying
+* 20 uA from IBIAS: 26.6, 40.4 and 59 MHz at codes 0, 64 and 127 at tt. At ss_hot the slices reach only
+* 43.3 MHz (VF at VDDA - 0.06 V), so codes above about 96 saturate the servo there.
 * ISHD sources an eighth of the DAC current, the reference of the Q DAC.
 .subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vcmref vout ishd vdda vss
-+ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=136
++ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=137
 
 * power-down polarity
 xipd1 pd pdb vdda vss rodqf_dac_inv
@@ -358,8 +363,9 @@ xca da vc ra vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20
 xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * start-up: while side A carries less than the DAC current, RA rises towards VDDA - 0.5 V and the excess
-* DAC current flows through XBD and is mirrored onto YB, which pulls the output stage on. VT is VN/2, so
-* XBD conducts from RA - VT = 0.8 V and is off (VSG at most 0.1 V) once the loop holds RA near 0.45 V.
+* DAC current flows through XBD and is mirrored onto YB, which pulls the output stage on. XBD's gate is
+* VT = VN/2 (0.38 to 0.42 V), so it conducts once RA is a threshold above that and is off (VSG at most
+* 0.1 V) while the loop holds RA near 0.45 V. Without it VF could rest near 0.4 V with side A off.
 xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -406,7 +412,7 @@ xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndi
 xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
 + useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
 
-* IBIAS: 2.5 uA a W=2 L=1 unit, 2.5 uA to the cascode bias and 10 uA to the servo's output stage
+* IBIAS: 2.5 uA a W=2 L=1 unit, 2.5 uA to the cascode bias and 20 uA to the servo's output stage
 xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpcs pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

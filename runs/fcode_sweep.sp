@@ -20,6 +20,9 @@ rifn if_n inn 100
 
 .control
 set num_threads=1
+* only what the measures need, and each pass's plots destroyed: 128 passes of the whole top otherwise
+* grow ngspice past 4 GB
+save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(xdut.vf)
 * f0: LP lags XP by 90 degrees. Each code is searched in a window just above the previous code's f0,
 * which a step of -0.5% to +4% cannot leave; a miss falls back to a wide sweep.
 * Vectors made before the first analysis live in the const plot and survive every reset.
@@ -27,6 +30,7 @@ let code = 0
 let previous = 0
 let f0 = 0
 let f0_code0 = 0
+let f0_mhz = 0
 let vf_dc = 0
 let worst_mid = 0
 let worst_mid_code = 0
@@ -37,8 +41,12 @@ let f0_40 = 0
 while code lt 128
   alterparam fcode = $&code
   reset
-  op
-  let vf_dc = v(xdut.vf)
+  * VF every eighth code only: an operating point costs as much as the AC analysis
+  let vf_dc = 0
+  if code - 8*floor(code/8) eq 0
+    op
+    let vf_dc = v(xdut.vf)
+  end
   let f0 = -1
   if previous gt 0
     let fa = previous * 0.995
@@ -93,6 +101,7 @@ while code lt 128
   end
   let previous = f0
   let code = code + 1
+  destroy all
 end
 echo "f0_code0_mhz = $&f0_code0"
 echo "f0_code127_mhz = $&f0_mhz"

@@ -20,6 +20,9 @@ rifn if_n inn 100
 
 .control
 set num_threads=1
+* only what the measures need, and each pass's plots destroyed: 128 passes of the whole top otherwise
+* grow ngspice past 4 GB
+save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(xdut.vq)
 * LP against XP: f0 where it lags by 90 degrees, Q = f0 / (f(-135) - f(-45)), as the core's centre search
 * Vectors made before the first analysis live in the const plot and survive every reset.
 let lo = 0
@@ -37,6 +40,10 @@ let worst_code = 0
 let q10_code = -1
 let q_code0 = 0
 let vq_dc = 0
+let code = 0
+let step_pct = 0
+let f0_mhz = 0
+let miss = 0
 
 * the FCODE nearest 40 MHz at QCODE 64, by bisection (f0 rises with FCODE)
 while hi - lo gt 1
@@ -59,6 +66,7 @@ while hi - lo gt 1
     let hi = fc
     let f0_hi = f0
   end
+  destroy all
 end
 if f0_lo eq 0
   let fc = hi
@@ -76,13 +84,16 @@ end
 echo "fcode_40mhz = $&fc"
 alterparam fcode = $&fc
 
-let code = 0
 while code lt 128
   alterparam qcode = $&code
   reset
-  op
-  let vq_dc = v(xdut.vq)
-  ac lin 401 30e6 52e6
+  * VQ every eighth code only: an operating point costs as much as the AC analysis
+  let vq_dc = 0
+  if code - 8*floor(code/8) eq 0
+    op
+    let vq_dc = v(xdut.vq)
+  end
+  ac lin 221 30e6 52e6
   let p = 180 / pi * cph((v(xdut.lpp) - v(xdut.lpn)) / (v(xdut.xp) - v(xdut.xn)))
   let f0 = -1
   let f45 = -1
@@ -133,6 +144,7 @@ while code lt 128
   end
   let previous = q
   let code = code + 1
+  destroy all
 end
 echo "q_code0 = $&q_code0"
 echo "q_code127 = $&q"

@@ -30,9 +30,16 @@ vforcef vfx 0 dc {vfnom}
 rforcef vfx xdut.vf 1e12
 vforceq vqx 0 dc {vqnom}
 rforceq vqx xdut.vq 1e12
+* the nominal values as node voltages, for the control block
+vpvf pvf 0 dc {vfnom}
+vpvq pvq 0 dc {vqnom}
+vpf0 pf0 0 dc {f0nom}
+vpq pq 0 dc {qnom}
 
 .control
 set num_threads=1
+* only what the measures need
+save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(xdut.vf) v(xdut.vq) v(pvf) v(pvq) v(pf0) v(pq)
 let fm = vector(3)
 let qm = vector(3)
 let vf_dc = 0
@@ -44,6 +51,10 @@ let f135 = 0
 let code = 0
 let f0_forced = 0
 let q_forced = 0
+let vfnom_v = 0
+let vqnom_v = 0
+let f0nom_v = 0
+let qnom_v = 0
 * f0 and Q at FCODE 63, 64, 65 with QCODE 64, and at QCODE 63, 64, 65 with FCODE 64
 while k lt 3
   let code = 63 + k
@@ -62,6 +73,10 @@ while k lt 3
   if k eq 1
     let vf_dc = v(xdut.vf)
     let vq_dc = v(xdut.vq)
+    let vfnom_v = v(pvf)
+    let vqnom_v = v(pvq)
+    let f0nom_v = v(pf0)
+    let qnom_v = v(pq)
   end
   ac lin 401 30e6 52e6
   let p = 180 / pi * cph((v(xdut.lpp) - v(xdut.lpn)) / (v(xdut.xp) - v(xdut.xn)))
@@ -94,7 +109,7 @@ echo "fstep_pct = $&fstep_pct"
 echo "qstep_pct = $&qstep_pct"
 
 * with VF and VQ forced to their nominal values
-if vfnom gt 0
+if vfnom_v gt 0
   alterparam fcode = 64
   alterparam qcode = 64
   reset
@@ -108,12 +123,19 @@ if vfnom gt 0
   meas ac f0 when p=-90
   meas ac f45 when p=-45
   meas ac f135 when p=-135
-  let f0_forced = f0
-  let q_forced = f0 / (f135 - f45)
-  let fshift = ln(fm[1] / f0_forced) / ln(1 + fstep)
-  let qshift = ln(qm[1] / q_forced) / ln(1 + qstep)
-  let fshift_total = ln(fm[1] / (f0nom * 1e6)) / ln(1 + fstep)
-  let qshift_total = ln(qm[1] / qnom) / ln(1 + qstep)
+  let fa = fm[1]
+  let qa = qm[1]
+  let qb = f0 / (f135 - f45)
+  let lf = ln(1 + fstep)
+  let lq = ln(1 + qstep)
+  let fshift = ln(fa / f0) / lf
+  let qshift = ln(qa / qb) / lq
+  let fshift_total = ln(fa / (f0nom_v * 1e6)) / lf
+  let qshift_total = ln(qa / qnom_v) / lq
+  let vf_shift_mv = 1000 * (vf_dc - vfnom_v)
+  let vq_shift_mv = 1000 * (vq_dc - vqnom_v)
+  echo "vf_shift_mv = $&vf_shift_mv"
+  echo "vq_shift_mv = $&vq_shift_mv"
   echo "fcode_shift_servo = $&fshift"
   echo "qcode_shift_servo = $&qshift"
   echo "fcode_shift_total = $&fshift_total"
