@@ -246,7 +246,7 @@ cwyb yb vss 10f
 * 43.3 MHz (VF at VDDA - 0.06 V), so codes above about 96 saturate the servo there.
 * ISHD sources an eighth of the DAC current, the reference of the Q DAC.
 .subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vcmref vout ishd vdda vss
-+ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=137
++ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=134
 
 * power-down polarity
 xipd1 pd pdb vdda vss rodqf_dac_inv
@@ -254,10 +254,11 @@ xipd2 pdb pda vdda vss rodqf_dac_inv
 
 xdec b0 b1 b2 b3 b4 b5 b6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 vdda vss rodqf_dac_decode
 
-* IBIAS: 2.5 uA a W=2 L=1 unit. 20 uA to the array's diode (its gate wakes in 0.15 us), 2.5 uA to the
-* cascode bias, 50 uA to the servo's output stage.
-xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xna pgc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* IBIAS: 2.5 uA a W=4 L=4 unit, 20 uA to the array's diode (its gate wakes in 0.15 us). The ratio sets
+* the DAC current, so the units are 16 um2: at W=2 L=1 the pair alone moved gm by 2.3% rms. The cascode
+* bias and the servo's output stage take W=2 L=1 copies at about 1.7 and 50 uA.
+xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xna pgc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * cascode gate: a standard-threshold diode, so the LVT cascodes hold the unit drains about one threshold
@@ -370,7 +371,7 @@ xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=7 nsink=20 ccw=55 rzl=3
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=7 nsink=16 ccw=55 rzl=3
 
 * power-down clamps
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -405,8 +406,8 @@ xi6 b6 n6 vdda vss rodqf_dac_inv
 xdec n0 n1 n2 n3 n4 n5 n6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 vdda vss rodqf_dac_decode
 
 * reference from the F DAC, mirrored 1:2 into the array diode
-xnr ishd ishd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnra pgc ishd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnr ishd ishd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnra pgc ishd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
 xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndiode*0.0145} ad={ndiode*0.0145} ps={ndiode*0.1+0.58} pd={ndiode*0.1+0.58}
 xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
