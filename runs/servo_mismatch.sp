@@ -52,6 +52,10 @@ let code = 0
 let f0_forced = 0
 let q_forced = 0
 let vfnom_v = 0
+let lf = 0
+let lq = 0
+let fa = 0
+let qa = 0
 let vqnom_v = 0
 let f0nom_v = 0
 let qnom_v = 0
@@ -100,6 +104,10 @@ let qstep = sqrt(qm[2] / qm[0]) - 1
 let f0_mhz = fm[1] / 1e6
 let q64 = qm[1]
 let fstep_pct = 100 * fstep
+let lf = ln(1 + fstep)
+let lq = ln(1 + qstep)
+let fa = fm[1]
+let qa = qm[1]
 let qstep_pct = 100 * qstep
 echo "vf_nom = $&vf_dc"
 echo "vq_nom = $&vq_dc"
@@ -123,11 +131,7 @@ if vfnom_v gt 0
   meas ac f0 when p=-90
   meas ac f45 when p=-45
   meas ac f135 when p=-135
-  let fa = fm[1]
-  let qa = qm[1]
   let qb = f0 / (f135 - f45)
-  let lf = ln(1 + fstep)
-  let lq = ln(1 + qstep)
   let fshift = ln(fa / f0) / lf
   let qshift = ln(qa / qb) / lq
   let fshift_total = ln(fa / (f0nom_v * 1e6)) / lf
