@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice by reading and hand calculation before any circuit was built. The table keeps
 each failing case that held, its severity, what was done about it, and the test or run that covers it now.
-Cases R1 to R13 come from the first round, S1 to S3 from the second.
+Cases R1 to R13 come from the first round, S1 to S3 from the second. T1 to T14 come from a third round, which
+read the first cut's circuits, benches and CI run as a design review, and then the plan as revised for them.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +102,88 @@ Cases R1 to R13 come from the first round, S1 to S3 from the second.
      - Every TUNE rising edge clears LOCK, one seen during PD too. A tuning run needs TUNE to rise after PD
        has fallen.
      - tests/rtl/rodqf_ctrl_tb.sv (TUNE raised during PD)
+   * - T1
+     - The DAC servo held the triode unit's conductance, not the slice's transconductance, so the input
+       finger's threshold and mobility stayed in f0. Lock codes spread from 26 (ff_cold) to past 127 (ss_cold
+       out of range).
+     - serious
+     - Each servo forces the current difference of a replica slice pair at VCMREF plus and minus dV (from VDDA
+       by a res_high_po divider) to equal the DAC current, so gm = I_DAC/(2 dV).
+     - make fcode-sweep and make qcode-sweep at every corner; rows lock, f0, q and gain at every corner
+   * - T2
+     - The servo's margin fell to 15.5 degrees at ff_cold, code 0, where its triode replica saturated.
+     - serious
+     - The replica slice pair stays in one regime at every code and corner, so one compensation serves.
+     - row loop_stability (benches/loops.sp at codes 0 and 127, every corner)
+   * - T3
+     - The reference triangles followed VDD/(R C), LP reached 146 mV at ff_cold, and the compressed OTAs made
+       the loop tune the AC f0 1.95% high.
+     - serious
+     - The reference integrators are charged by currents copied from IREF, so the amplitude spreads only with
+       the MIM.
+     - tune bench prints f0_transient_vs_ac_pct, held within 0.5% by the project's row f0_transient_vs_ac
+   * - T4
+     - Q's dead band is about ten times the FCODE step, up to 8.5% at the first cut's 0.87% steps.
+     - serious
+     - 0.49% FCODE steps over the middle 96 codes. LOCK keeps its rule (see T13).
+     - tune bench prints f0_step_pct; tests/rtl/rodqf_ctrl_tb.sv with QCODE 30 to 60 codes off and both
+       counters run into 0 and 127
+   * - T5
+     - The lock bench passed at tt with no net move of the codes (start and held codes 58 and 83).
+     - serious
+     - FCODE starts three codes from the AC lock code, on alternating sides over the corners, and QCODE two
+       codes off. The bench fails when FCODE ends less than two codes from its start.
+     - tune bench (start, held and AC lock codes printed)
+   * - T6
+     - f0 was read at zero phase, which the IF coupling's lead moves 0.1 to 0.3% above the centre.
+     - moderate
+     - f0 is the geometric centre of the -3 dB edges and the gain is read there. The peak is fitted, so a peak
+       between grid points does not widen the band.
+     - tests/test_measure.py (5 degrees of excess phase, a coupling high-pass, Q = 23 between grid points)
+   * - T7
+     - The wake bench ran at codes 64 at every corner.
+     - serious
+     - The wake bench finds the corner's own lock codes by an AC search in the same run and wakes at them.
+     - row wake_up (benches/wake.sp prints the codes it found)
+   * - T8
+     - The phase bench drove a fixed LP amplitude against a triangle 38% larger at the fast corners, and the
+       replica's triangle met a 0.17 GHz first stage.
+     - serious
+     - The bench drives LP at 0.673 of the measured XP at the corner. The comparator's first stage is a
+       resistor-loaded pair near 0.6 GHz.
+     - row phase_error; make phase-sine (the same sine into both paths)
+   * - T9
+     - Gin's single small unit a side set the CMRR at 9.8 to 22.9 dB.
+     - serious
+     - Gin built of per-half slices with common-centroid loads in the drawn core. Three recorded attempts did
+       not reach 30 dB (doc/failures.md); the row stays pending with its best figure.
+     - rows cm_rejection and cm_rejection_core, 10 samples at every corner on the extracted core
+   * - T10
+     - A single 0.49% FCODE range cannot give plus or minus 30% around 40 MHz.
+     - serious
+     - 0.49% steps over the middle 96 codes and about 1.5% outside.
+     - rows range_low and range_high at tt; make fcode-sweep at every corner
+   * - T11
+     - With one replica slice a side and a small dV, the replica's offset moved the lock code by 43 codes.
+     - serious
+     - dV of about 100 mV and at least 20 replica slices a side.
+     - make servo-mismatch (10 samples at tt, lock-code shift printed for each)
+   * - T12
+     - The Q DAC's range could not reach Q = 10 at every corner.
+     - serious
+     - The Q DAC takes its reference from the F DAC's current, so QCODE sets Gq/G in steps of about 1.2%.
+     - make qcode-sweep at every corner; row q at every corner
+   * - T13
+     - A three-move LOCK rule took 9 updates from a start two codes off.
+     - moderate
+     - Not adopted. LOCK rises at the first reversal of the loop that moved last.
+     - tests/rtl/rodqf_ctrl_tb.sv (codes at LOCK against 8 updates later); row lock
+   * - T14
+     - A fixed-slope triangle makes LP 22% larger at f1 than at f2, and the loop reads the compression
+       difference as about 2% of Q.
+     - moderate
+     - The charging current is switched with SEL, 16 units at f2 against 13 at f1.
+     - tune bench prints lp_f1_mv and lp_f2_mv; make input-amplitude
 
 Changes from the plan
 ---------------------

@@ -118,3 +118,30 @@ named, while designing, unless an entry names the CI run.
   G1 by 0.53 at ff_cold, over the 0.5 degree line (ota_phase run on the extracted core). Open.
 - **CM regulation under mismatch.** In one ss_cold sample LP's common mode moved 80 mV and the VF centre went to
   1.23 V. The CM loop gain is 2 to 9 dB below the first cut's, because node A's diode is now 1.2 loads. Open.
+
+## Input network and comparators
+
+- **Integrator common mode too low.** PMOS loads with their gates on the integrator midpoint put it at 0.27 V at
+  ss_cold and squeezed the tail. Fix: loads mirrored from a copy of the tail current, with the common mode held
+  at VCMREF by leak resistors.
+- **Tuning amplitude wider than the MIM spread.** The bias reference read 10.6 to 11.3 uA in the benches, because
+  the bench's IREF source has 1 Mohm across it, so LP runs from 77.6 to 100.8 mV at f2 over the corners (-14% and
+  +12% about 90 mV). Not changed, since the bench's source is meant to be imperfect.
+- **Transient f0 below the AC f0.** At about 90 mV of LP the OTAs compress enough that the transient f0 sits
+  0.79% (tt) and 1.53% (ff_cold) below the AC f0 (tune runs on the first commit of the new input network), over
+  the 0.5% of the row f0_transient_vs_ac. A smaller amplitude (60 to 70 mV) would close it at the price of about
+  1.6 times the offset's share of the phase error. Open.
+- **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
+  200 ns raised-cosine fade-in, and the XP measurement taken after it.
+- **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
+  step when tuning started reached the replica through three 0.2 MHz couplings (replica duty sigma about 200 ps).
+  Fix, in part: charging currents only while tuning, 30 kohm leaks and a 0.3 us precharge after TUNING rises.
+- **Comparator over its current.** 380 uA in the first stage made 0.70 to 0.74 mA a comparator. Fix: 340 uA.
+- **Larger second-stage cascodes** (12/0.5) made the skew worse (sigma 1.02 degrees). Reverted.
+- **Phase error over the row at every corner.** Mean and 3 sigma of 10 samples: tt -1.40 and 5.15, ss_cold -2.46
+  and 6.95, ss_hot -5.93 and 2.71, ff_cold 0.16 and 3.10, ff_hot -0.72 and 3.51 degrees (phase bench runs on the
+  final comparator). Attempts: seven comparator variants (the same-sine sigma went from 1.01 to 0.80 degrees, the
+  second stage's skew stayed near 45 ps sigma), three input-network revisions, and stronger precharge switches
+  (worse on the samples that finished, not kept). The same sine into both paths gives under 0.2 degrees without
+  mismatch, so the mean comes from the replica's side: a DC of -1.4 to +2.9 mV left at the replica comparator's
+  coupled gate and a duty shift of the replica XP of -150 ps (ss_cold) to +110 ps (ss_hot). Open.
