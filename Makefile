@@ -101,5 +101,13 @@ phase-sine:
 
 runs: dac-runs input-thd input-amplitude dff-skew ota-phase comparator-ac phase-sine
 
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded in doc/runs.md
+CROSSINGS := ff_hot_low,ss_cold_rclow,ff_hot_rchigh
+CROSSING_BENCHES := core_op dac_sweep input_thd comparator_pd startup loops standby
+
+crossings: ctrl layout
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
 clean:
 	rm -rf $(BUILD)

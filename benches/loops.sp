@@ -23,6 +23,18 @@ xdacf f0 f1 f2 f3 f4 f5 f6 pd ib_dacf vcmref vf qref vdda 0 rodqf_dac
 xdacq f0 f1 f2 f3 f4 f5 f6 pd ib_dacq qref vcmref vq vdda 0 rodqf_dac_q
 xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ib_core pd a1 a1s a2 a2s vdda 0 rodqf_core_body
 
+* wiring of the drawn core, from its capacitance extraction (signoff extract of rodqf_core), because
+* the body that opens the CM loops is a schematic with no layout of its own
+cwire_bpp bpp 0 173f
+cwire_bpn bpn 0 174f
+cwire_lpp lpp 0 128f
+cwire_lpn lpn 0 132f
+cwire_a1 a1 0 172f
+cwire_a2 a2 0 153f
+cwire_varef varef 0 64f
+cwire_vf vf 0 112f
+cwire_vq vq 0 29f
+
 * IF side: Gin driven from a 200 ohm differential source at VCMREF
 vdm dm 0 dc 0 ac 1
 esp spa vcmref dm 0 0.5
