@@ -1,9 +1,89 @@
 # Block runs outside CI
 
-These runs are make targets on runs/blocks.toml, kept out of CI because of their length or because they serve
-the design review rather than a row. Each table gives the figures as printed by the run named in its heading
-(run folders under build/signoff/rodqf_runs.sim.BENCH/). All figures are from schematics with estimated wire
-loads.
+These runs are make targets on runs/blocks.toml and runs/crossings.toml, kept out of CI because of their length
+or because they serve the design review rather than a row. Each table gives the figures as printed by the run
+named in its heading (run folders under build/signoff/rodqf_runs.sim.BENCH/, or the --out folder named). Unless
+a section says otherwise, the figures are from schematics, with the drawn core's extracted netlist wherever a
+bench holds rodqf_core.
+
+## Crossings (make crossings)
+
+Each block's shortest bench at the crossings that the specification's ranges allow, beside the ss_cold corner
+(ss, -40 C, 1.71 V) that the sign-off already runs: ff_hot_low is ff at 85 C and 1.71 V, ss_cold_rclow is ss at
+-40 C and 1.71 V with res and cap low, ff_hot_rchigh is ff at 85 C and 1.89 V with res and cap high. One run of
+`make crossings` (run folders under build/crossings/) gave:
+
+| Block, bench | Figure | ff_hot_low | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|
+| core, core_op | VF at f0 = 40 MHz, Q = 10 | 0.934 V | 0.955 V | 1.019 V |
+| core, core_op | BP and LP common mode | 0.870, 0.864 V | 0.861, 0.859 V | 0.890, 0.888 V |
+| core, core_op | core current | 0.529 mA | 0.297 mA | 0.642 mA |
+| DACs, dac_sweep | F DAC current at codes 0 and 127 | 72.0, 166.5 uA | 66.2, 156.5 uA | 74.9, 173.0 uA |
+| DACs, dac_sweep | worst F step over the middle 96 codes | 0.56% | 0.55% | 0.55% |
+| DACs, dac_sweep | VF at codes 0 and 127 | 0.855, 1.631 V | 0.880, 1.569 V | 0.867, 1.344 V |
+| input, input_thd | mux on-resistance, IF gain, THD | 225 ohm, -0.28 dB, -84.6 dB | 167 ohm, -0.30 dB, -83.8 dB | 198 ohm, -0.23 dB, -82.2 dB |
+| comparator, comparator_pd | power-down current, precharge time | 0.5 nA, 0.34 us | 0.06 nA, 0.28 us | 0.6 nA, 0.46 us |
+| bias, startup | settling after PD release | 0.161 us | 0.185 us | 0.167 us |
+| standby | analog power-down current | 0.100 uA | 0.003 uA | 0.111 uA |
+| loops | worst servo margin, codes 0 and 127 | 0 (no gain left at code 127) | 71.9 deg | 87.0 deg |
+| loops | worst CM-loop margin, code 0 | 79.9 deg | 71.4 deg | 87.0 deg |
+| loops | worst CM-loop margin, code 127 | 37.3 deg | 18.0 deg | 69.4 deg |
+
+Two blocks miss at the crossings, both at the top of the code range. At ff_hot_low the F servo runs out of
+headroom at code 127 (VF 1.63 V against a 1.71 V supply), so its loop gain is gone there. At ss_cold_rclow the BP
+and LP common-mode loops at code 127 keep only 18 and 32 degrees, and at ff_hot_low the BP loop keeps 37 degrees.
+The lock codes sit in the middle of the range, so neither stops the filter from tuning, but both stay listed in
+signoff/pending. The dac_sweep run also prints a step of -1.04% (ff_hot_low) and -1.13% (ff_hot_rchigh) in the
+Q DAC's reference current, which is not monotonic there. Every other figure holds.
+
+## Lock transient run time
+
+The tune bench prints the CPU time of its lock transient as lock_cpu_min. Its run at tt before the CI run of
+this revision (`signoff sim signoff/rodqf.toml tune --corner tt`, run folder
+build/signoff/rodqf.sim.tune/spec/tune/tt/) locked 5.14 us into the record after 3 updates and took 16.3 CPU
+minutes, with the machine's load average at 8.8 to 10.2 on 8 cores. The limit of 10 CPU minutes is not met.
+
+The time goes into the number of timepoints, not the step limit. A 3.5 us record of the same deck (extracted
+core, the first cut's DACs and input network) took 25,250 accepted and 6,330 rejected timepoints and 120,844
+iterations, about 0.14 ns a point, set by the edges of the references, comparators, buffers and flip-flop. A
+1 ns step limit in place of 0.5 ns saved 3% of the CPU time, trtol = 15 left the timepoints unchanged, and gear
+integration took 26% more. The drawn core adds CPU time of its own, because its 216 devices are simulated one
+finger at a time where the schematic had multi-finger devices.
+
+## Drawn core (signoff run signoff/rodqf_core.toml)
+
+DRC is clean in Magic and KLayout, LVS matches (216 devices and 14 ports), and the extraction holds 1534 fF of
+wiring. The core is 39,291 um2. Each node's MIM is sized so that the node keeps the schematic's capacitance with
+the drawn wiring (about 173 fF on BP and 130 fF on LP a side). The picture is doc/rodqf_core.png.
+
+## Transconductor excess phase on the extracted core (make ota-phase)
+
+Phase at 40 MHz against an ideal -gm with the core centred at f0 = 40 MHz and Q = 10, in degrees (negative is a
+lead). The limit of each line is 0.5 degrees. Gq is measured on the bench's own schematic copy.
+
+| Corner | Gin | G1 | G2 | Gq |
+|---|---|---|---|---|
+| tt | -0.32 | -0.22 | -0.29 | -0.35 |
+| ss_cold | -0.04 | 0.03 | -0.03 | 0.02 |
+| ss_hot | 0.02 | 0.03 | -0.03 | -0.04 |
+| ff_cold | -0.79 | -0.53 | -0.59 | -0.77 |
+| ff_hot | -0.55 | -0.45 | -0.52 | -0.73 |
+
+The fast corners lead by up to 0.79 degrees. The integrators' gm/gout stays between 43 and 84, above the 40 that
+the Q loop needs.
+
+## Phase paths (make phase-sine, make input-amplitude)
+
+The same 42.05 MHz sine into both paths, without mismatch, gives a phase error of +0.17 (tt), -0.13 (ss_cold),
++0.18 (ss_hot), -0.14 (ff_cold) and -0.14 degrees (ff_hot), so the skew of the comparators, buffers and flip-flop
+is under 0.2 degrees. The phase bench's means of +1.4 to +2.3 degrees (and -1.6 at ss_hot) come from the
+replica's waveform and its input network. With the reference integrators charged from IREF, LP is 87.2 mV at f1
+and 88.1 mV at f2 at tt (input_amplitude), and runs from 77.6 to 100.8 mV at f2 over the corners.
+
+# First cut
+
+The sections below hold the first cut's figures, kept for comparison. They come from the first cut's
+schematics with estimated wire loads.
 
 ## Transconductor excess phase (make ota-phase, R13)
 
