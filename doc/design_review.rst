@@ -188,17 +188,18 @@ read the first cut's circuits, benches and CI run as a design review, and then t
 Changes from the plan
 ---------------------
 
-The first cut departs from the plan in the places below. None of them has had a review round of its own yet.
+The design departs from the plan in the places below. None of them has had a review round of its own yet.
 
 - The CMFB is current-mode: PMOS devices on the neighbour's node A and on VAREF steer current into node A.
   An NMOS pair with a tail could not work, since node A sits near 0.45 V at ss_cold.
 - The VAREF replica half sits in the core beside the transconductors it copies, not in the bias block.
-- The input network turns each reference square into a triangle with an RC integrator, whose slope matches the
-  90 mV LP sine, so both comparators cross on nearly the same ramp. A square reference gave 210 ps (3.2 degrees)
-  of delay difference between the two paths in the phase bench while designing.
-- The comparator is AC coupled twice, at its input and after a linear, degenerated first stage, so that the
-  second stage (20 um2 devices) sets the offset. Its input pair is 10 um2, which keeps the LP load near 55 fF a
-  side. The first stage is 0.17 GHz, not the 1.5 GHz of the budget; the slope matching of the references is what
-  makes that acceptable.
-- The DAC is piecewise exponential: eight segments growing by 1.145, each split in 16 equal steps. It is monotonic
-  by construction with one current mirror. The Q DAC is the same cell behind inverted bits.
+- The comparator is AC coupled twice, at its input and after its first stage, which is a resistor-loaded 40/0.5
+  pair near 0.6 GHz, and its second stage is degenerated.
+- The reference integrators are a current-steered NMOS pair into 0.5 pF a side, charged from IREF through the
+  bias block's spare output, which both input networks share. Their common mode is held at VCMREF by leak
+  resistors, and XP and the reference nodes are precharged for 0.3 us after TUNING rises.
+- The F DAC is segmented: eight segments, each split in 16 equal steps, monotonic by construction with one
+  current mirror. Its cascodes and divider use pfet_01v8_lvt, which the specification's device list does not
+  name, so they are listed in signoff/pending until they are redrawn on pfet_01v8.
+- The drawn core gives each slice its own source node, with the unit drawn over its finger, and splits Gin and Gq
+  into halves over units of their own.

@@ -21,8 +21,22 @@ with the filter still tuned.
                                                                 | PHASE
  IREF --> [rodqf_bias] --> bias currents, VCMREF          [rodqf_ctrl] <- REF_LO, PD, TUNE, RESET_N
  FCODE --> [rodqf_dac] --> VF (Gin, G1, G2)                 | -> SEL, TUNING, FCODE, QCODE, LOCK
+                  | F DAC current / 8
  QCODE --> [rodqf_dac_q] --> VQ (Gq)
 ```
+
+Each DAC's servo holds the transconductance of a replica slice pair, biased at VCMREF plus and minus a step
+taken from VDDA, at the DAC current, so f0 at a code moves only with VDDA and the MIM capacitors. The F DAC steps
+0.49% over its middle 96 codes and about 1.5% outside them. The Q DAC runs on a copy of the F DAC's current, so
+QCODE sets Gq as a fraction of G1 and G2. The reference triangles that drive the filter while tuning are charged
+from IREF, with a larger current at the upper band edge, so that LP has one amplitude at both edges.
+
+![The drawn core: the four transconductors in rows on the right, the 2 x 2 MIM array on the left](doc/rodqf_core.png)
+
+The core (four transconductors, the VAREF replica, power-down switches and the MIM capacitors) is drawn by
+layout/rodqf_core.tcl from the PDK's device generators in Magic, with each transconductor's input fingers, CMFF
+copies and loads in common-centroid rows and the MIMs as a 2 x 2 array with each pair on a diagonal. `make layout`
+writes build/layout/rodqf_core.gds, and every bench that holds rodqf_core simulates its extracted netlist.
 
 ## Results
 
@@ -114,9 +128,10 @@ does all of it as CI does, in about 30 minutes on 8 cores. Open items are listed
 |---|---|
 | circuits/ | one SPICE subcircuit a block; analog.spice is the macro's analog top |
 | rtl/ | the tuning controller, rodqf_ctrl.sv |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks of the sign-off benches, and their shared includes |
 | scripts/ | the tune bench's driver and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| runs/ | a configuration for block runs kept outside CI |
-| tests/ | tests of the measurement code and the controller |
+| layout/ | the Magic Tcl script that draws the core, and the script that renders its picture |
+| runs/ | block runs kept outside CI, their decks, and the crossing corners (runs/crossings.toml) |
+| tests/ | tests of the measurement code and the controller; planted faults in tests/faults/ |
 | doc/ | design review, block runs and design failures |
