@@ -20,7 +20,7 @@ F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
 # start offsets from the AC lock codes; FCODE must end at least MOVED codes from its start
 F_OFFSET, Q_OFFSET, MOVED = 3, 2, 2
 # the side of the FCODE start alternates over the corners
-START_SIDE = {"tt": -1, "ss_cold": 1, "ss_hot": -1, "ff_cold": 1, "ff_hot": -1}
+START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
 STOP_S = 13e-6
 # the tuning range must span 28 to 52 MHz at the typical corner
 RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
