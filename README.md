@@ -40,36 +40,36 @@ writes build/layout/rodqf_core.gds, and every bench that holds rodqf_core simula
 
 ## Results
 
-Figures of the CI run of this revision (`signoff run signoff/rodqf.toml`, SIGNOFF OPEN), all on schematics
-with estimated wire loads, with the controller's RTL in d_cosim. The core is not drawn yet, so the rows that the
-specification states on the extracted core are judged on its schematic here. Open rows are listed in
-signoff/pending with their reasons.
+The table gives the figures of the one whole CI run of this revision (`.ci/run` on a clean clone, rows of
+`signoff run signoff/rodqf.toml`), with the tune figures at tt from the tune bench's own run just before it
+(`signoff sim signoff/rodqf.toml tune --corner tt`), where the CI run's tt transient ran past its guard time. The
+core is the extracted layout wherever a bench holds rodqf_core, and every other block is a schematic. The
+controller's RTL runs in d_cosim. Open rows are listed in signoff/pending with their reasons.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| lock_tt, updates to LOCK from two codes off | at most 8 | 2 | | | | | met |
-| lock, updates to LOCK | at most 8 | 2 | no lock codes | 7 | 7 | 4 | open |
-| f0, tuned f0 error | within 2% | +0.76% | no figure | +0.28% | +1.95% | +0.74% | open |
-| q, tuned Q | 9.0 to 11.0 | 9.94 | no figure | 10.05 | 9.99 | 9.80 | open |
-| gain at f0 | within 1 dB | -0.16 dB | no figure | +0.26 dB | -0.77 dB | -0.49 dB | open |
-| power while tuning | at most 4.5 mW | 3.60 mW | | | | | met |
-| phase_error, mean and 3 sigma of 10 samples | within 3 deg | 3.09 | 2.20 | 3.00 | 3.96 (6 of 10) | 4.91 | open |
-| wake_up | at most 2 us | 0.50 us | 1.90 us | 1.55 us | 0.45 us | 0.48 us | met |
-| pd_current at ff_hot | at most 2 uA | | | | | 0.08 uA | met |
-| cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 22.9 dB | 15.2 dB | 12.7 dB | 11.9 dB | 9.8 dB | open |
-| loop_stability, worst phase margin | at least 45 deg | 58.1 | 36.2 | 61.2 | 15.5 | 57.0 | open |
-| bias_startup | at most 1 us | 0.17 us | 0.20 us | 0.18 us | 0.16 us | 0.16 us | met |
-| im3, stretch | at most -40 dBc | -33.4 | -24.1 | -32.9 | -28.0 | -37.0 | missed, gates nothing |
-| range_low, f0 at FCODE 0 | at most 28 MHz | 27.09 MHz | | | | | met |
-| range_high, f0 at FCODE 127 | at least 52 MHz | 57.33 MHz | | | | | met |
-| model, logic and flow rows | | | | | | | not built yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| lock_tt, lock: updates to LOCK | at most 8 | 3, moved 1 code | search timed out | no figure | 4, moved 1 code | search timed out | extracted core | open |
+| f0 error | within 2% | +0.97% | | | +0.87% | | extracted core | open |
+| q | 9.0 to 11.0 | 9.95 | | | 9.77 | | extracted core | open |
+| gain | within 1 dB | +0.17 dB | | | -1.01 dB | | extracted core | open |
+| f0_transient_vs_ac | within 0.5% | -0.63% | | | -0.78% | | extracted core | open |
+| power while tuning | at most 4.5 mW | 4.37 mW | | | | | extracted core | open (no CI figure) |
+| range_low, range_high | 28 and 52 MHz | 25.84, 56.62 MHz | | | | | extracted core | open (no CI figure) |
+| wake_up | at most 2 us | 1.00 us | | 2.075 us | 0.58 us | | extracted core | open |
+| pd_current at ff_hot | at most 2 uA | | | | | 0.07 uA | schematic | met |
+| phase_error, mean and 3 sigma of 10 samples | within 3 deg | -1.40, 5.15 | -2.46, 6.95 | -5.93, 2.71 | 0.16, 3.10 | -0.72, 3.51 | schematic | open |
+| cm_rejection_core, mean less 3 sigma of 10 samples | at least 30 dB | 16.1 dB | 10.6 dB | 13.8 dB | 4.2 dB | 9.4 dB | extracted core | open |
+| loop_stability, worst margin | at least 45 deg | | 42.5 deg | | 65.0 deg | | schematic with the core's extracted wiring | open |
 
-At ss_cold the frequency DAC runs out of range: f0 reaches 39.9 MHz at FCODE 127, so the tune bench finds no
-lock codes there. At tt the loop locked on an FCODE reversal two updates in, with QCODE still two codes from the
-AC lock code. Each lock transient runs on one thread; in this run it took 4.8 minutes of wall time at tt, 7.1 at
-ff_hot, 10.1 at ss_hot and 10.9 at ff_cold, so the corners that lock late are over the 10 CPU minutes aimed
-at. In a later run of the same revision the ff_cold transient ran past the bench's time-out, then 20 minutes
-(now 30), so its run times vary with the machine's load. The whole sign-off took 14 to 22 minutes on 8 cores.
+The lock bench starts FCODE three codes from the AC lock code and fails when the loop moves it by less than two
+codes. With the detector's phase error and the OTAs' compression at the tuning amplitude, the loop's own lock
+point sits about two codes above the AC lock code (tt: AC 66, held 68; ff_cold: AC 37, held 39), so a start on
+the upper side moves one code and the bench fails, and a start on the lower side takes more updates than the
+transient allows for. The phase-error and CMRR rows come from 10-sample runs of the phase and cmrr benches at
+every corner while designing (doc/failures.md), and the loop figures from `signoff sim signoff/rodqf.toml loops`
+at ss_cold and ff_cold. The drawn core passes DRC in Magic and KLayout and matches in LVS (216 devices, 14 ports,
+39,291 um2, 1534 fF of wiring). The lock transient takes 16 to 21 CPU minutes a corner, and a whole CI run takes
+over an hour on 8 cores.
 
 ## Ports
 
