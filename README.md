@@ -59,7 +59,7 @@ controller's RTL runs in d_cosim. Open rows are listed in signoff/pending with t
 | pd_current at ff_hot | at most 2 uA | | | | | 0.07 uA | schematic | met |
 | phase_error, mean and 3 sigma of 10 samples | within 3 deg | -1.40, 5.15 | -2.46, 6.95 | -5.93, 2.71 | 0.16, 3.10 | -0.72, 3.51 | schematic | open |
 | cm_rejection_core, mean less 3 sigma of 10 samples | at least 30 dB | 16.1 dB | 10.6 dB | 13.8 dB | 4.2 dB | 9.4 dB | extracted core | open |
-| loop_stability, worst margin | at least 45 deg | | 42.5 deg | | 65.0 deg | | schematic with the core's extracted wiring | open |
+| loop_stability, worst margin | at least 45 deg | | 42.5 deg | | | | schematic with the core's extracted wiring | open |
 
 The lock bench starts FCODE three codes from the AC lock code and fails when the loop moves it by less than two
 codes. With the detector's phase error and the OTAs' compression at the tuning amplitude, the loop's own lock
