@@ -36,7 +36,8 @@ from IREF, with a larger current at the upper band edge, so that LP has one ampl
 The core (four transconductors, the VAREF replica, power-down switches and the MIM capacitors) is drawn by
 layout/rodqf_core.tcl from the PDK's device generators in Magic, with each transconductor's input fingers, CMFF
 copies and loads in common-centroid rows and the MIMs as a 2 x 2 array with each pair on a diagonal. `make layout`
-writes build/layout/rodqf_core.gds, and every bench that holds rodqf_core simulates its extracted netlist.
+writes build/layout/rodqf_core.gds, and every bench that holds rodqf_core simulates its extracted netlist. The
+picture is generated from that GDS by `make layout-picture` (layout/render.py).
 
 ## Results
 
