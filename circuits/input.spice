@@ -91,19 +91,23 @@ xnand_n_nb nand_n_x tune_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 
 * charging current from IREF
 * IBIAS is shared with the other input network, so each diode here carries
-* half of the bias output. SEL adds three units to thirteen at f2, so the
-* triangle's fundamental, and with it LP, has one amplitude at both edges.
+* half of the bias output. SEL adds two units to nine at f2, so the
+* triangle's fundamental, and with it LP, has one amplitude at both edges
+* (1.22 against the 1.22 that the 1/f fundamental and the filter ask for).
+* Nine units set LP near 62 mV: at 90 mV the OTAs compressed enough to put the
+* transient f0 0.63 to 0.78% below the AC f0, and compression goes with the
+* square of the amplitude.
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA a unit
 xdiode_off ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecouple ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the tail's drain kicks
-xtail_lo tail_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_hi tail_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_lo tail_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_hi tail_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_sel tail_lo sel tail_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail_on tail tune_en tail_lo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load current, half of the tail's to each side
-xfeed_lo feed_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfeed_hi feed_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_lo feed_lo ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_hi feed_hi ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeed_sel feed_lo sel feed_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfeed_on load_g tune_en feed_lo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_d load_g load_g vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
