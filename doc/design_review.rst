@@ -182,7 +182,7 @@ read the first cut's circuits, benches and CI run as a design review, and then t
      - A fixed-slope triangle makes LP 22% larger at f1 than at f2, and the loop reads the compression
        difference as about 2% of Q.
      - moderate
-     - The charging current is switched with SEL, 16 units at f2 against 13 at f1.
+     - The charging current is switched with SEL, 11 units at f2 against 9 at f1.
      - tune bench prints lp_f1_mv and lp_f2_mv; make input-amplitude
 
 Changes from the plan

@@ -63,10 +63,11 @@ controller's RTL runs in d_cosim. Open rows are listed in signoff/pending with t
 | loop_stability, worst margin | at least 45 deg | | 42.5 deg | | | | schematic with the core's extracted wiring | open |
 
 The lock bench starts FCODE three codes from the AC lock code and fails when the loop moves it by less than two
-codes. With the detector's phase error and the OTAs' compression at the tuning amplitude, the loop's own lock
-point sits about two codes above the AC lock code (tt: AC 66, held 68; ff_cold: AC 37, held 39), so a start on
-the upper side moves one code and the bench fails, and a start on the lower side takes more updates than the
-transient allows for. The phase-error and CMRR rows come from 10-sample runs of the phase and cmrr benches at
+codes. In the CI run of this table, at about 90 mV of LP, the detector's phase error and the OTAs' compression
+put the loop's own lock point about two codes above the AC lock code (tt: AC 66, held 68; ff_cold: AC 37, held
+39), so a start on the upper side moved one code and the bench failed. The tuning amplitude is now about 62 mV,
+and at tt the loop goes from FCODE 69 to 66 in 7 updates with f0 +0.05%, Q 9.78, gain +0.01 dB, 4.34 mW and the
+transient f0 0.43% below the AC f0 (tune run at tt on the schematic, signoff sim). The table is not yet rerun. The phase-error and CMRR rows come from 10-sample runs of the phase and cmrr benches at
 every corner while designing (doc/failures.md), and the loop figures from `signoff sim signoff/rodqf.toml loops`
 at ss_cold and ff_cold. The drawn core passes DRC in Magic and KLayout and matches in LVS (216 devices, 14 ports,
 39,291 um2, 1534 fF of wiring). The lock transient takes 16 to 21 CPU minutes a corner, and a whole CI run takes

@@ -129,8 +129,11 @@ named, while designing, unless an entry names the CI run.
   +12% about 90 mV). Not changed, since the bench's source is meant to be imperfect.
 - **Transient f0 below the AC f0.** At about 90 mV of LP the OTAs compress enough that the transient f0 sits
   0.79% (tt) and 1.53% (ff_cold) below the AC f0 (tune runs on the first commit of the new input network), over
-  the 0.5% of the row f0_transient_vs_ac. A smaller amplitude (60 to 70 mV) would close it at the price of about
-  1.6 times the offset's share of the phase error. Open.
+  the 0.5% of the row f0_transient_vs_ac, and the loop's own lock point sat two codes above the AC lock code, so
+  the lock bench's start on the upper side moved only one code. Fix: nine charging units at f1 and eleven at f2
+  in place of thirteen and sixteen. At tt LP is 63.7 and 60.0 mV in the two windows, the transient f0 sits 0.43%
+  below the AC f0 and the loop goes from FCODE 69 to 66, the AC lock code, in 7 updates (tune run at tt on the
+  schematic, signoff sim). The other corners and the phase bench at the new amplitude are not run yet.
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
