@@ -134,6 +134,17 @@ named, while designing, unless an entry names the CI run.
   in place of thirteen and sixteen. At tt LP is 63.7 and 60.0 mV in the two windows, the transient f0 sits 0.43%
   below the AC f0 and the loop goes from FCODE 69 to 66, the AC lock code, in 7 updates (tune run at tt on the
   schematic, signoff sim). The other corners and the phase bench at the new amplitude are not run yet.
+- **Loop lock point away from the AC lock codes at ss_cold.** The CI run of 9f85729 found no LOCK at ss_cold. In
+  the tune run at ss_cold (signoff sim, extracted core) the loop started at FCODE 105 and QCODE 43 and walked to
+  110 and 36 in 12 updates, still moving when the 13 us record ended, against AC lock codes of 108 and 41. LP
+  against XP in its last windows read -46.1 and -137.4 degrees, which fit f0 39.88 MHz and Q 10.25, while the AC
+  response at the same codes gives 40.51 MHz and Q 9.48. So the filter in tuning mode is not the filter of normal
+  mode. Two effects were found in diagnostic runs at ss_cold at FCODE 110 and QCODE 36. A sine at XP of the
+  tuning amplitude (80 mV) in normal mode gives -39.0 and -130.7 degrees, against -40.1 and -126.1 at 19 mV, so
+  compression raises Q but hardly moves f0. In tuning mode at fixed codes, VCMREF fell 2 mV over 2 us after the
+  start, VF rose 9 mV with it, and LP's phase at f1 still moved by more than a degree every 0.3 us. The reference
+  integrators' leaks and the 0.2 MHz couplings load VCMREF, whose follower is a single stage at 7.5 uA a
+  side, and at ss_cold the slices' gm moves steeply with their common mode. Not fixed yet.
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
