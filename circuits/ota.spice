@@ -185,13 +185,14 @@ xlp1 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=
 xln0 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xln1 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=7.58 pd=7.58
 
-* CMFB, about an eighth of the node A diode
+* CMFB, an eighth of the node A diode in gm
 * Node A here has its pole near 30 MHz at ss_cold, the slowest in the core.
-* The mirror keeps the 2.5 to 1 ratio of the others at minimum width.
-xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* A minimum-width PMOS carries about twice the current per micron of a wide
+* one, so the sense pair needs L = 2 to come down to that share.
+xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
