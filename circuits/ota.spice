@@ -95,9 +95,10 @@ xln outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps
 * because node A sits near 0.45 V at ss_cold, below its threshold. vbn is
 * therefore unused.
 * Every transconductor gets the same eighth, so no node A carries more than
-* its share of the CM loop gain. The coupled BP and LP CM loops cross near
-* 20 MHz at FCODE 127 with slow transistors and low MIM, where the node A
-* poles eat the margin, and a quarter less gain moves that crossing down.
+* its share of the CM loop gain. At FCODE 127 with slow transistors and low
+* MIM the coupled BP and LP CM loops cross near 20 MHz, where the node A
+* poles take most of the margin. The quarter taken here moves that crossing
+* down.
 xfs aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=2 as=2.175 ad=1.0875 ps=16.16 pd=8.08
 xfr fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=2 as=2.175 ad=1.0875 ps=16.16 pd=8.08
 xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
