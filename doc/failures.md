@@ -116,6 +116,36 @@ named, while designing, unless an entry names the CI run.
 - **Mixed-width rows.** Ring ties landed inside the taller devices. Fix: each device is aligned by its own ring.
 - **OTA excess phase on the extracted core.** Gin, G2 and Gq lead by 0.52 to 0.79 degrees at the fast corners and
   G1 by 0.53 at ff_cold, over the 0.5 degree line (ota_phase run on the extracted core). Open.
+- **CM loops short of margin at the top code.** At FCODE 127 the BP common-mode loop had 42.5 degrees at ss_cold
+  and 18 degrees at ss_cold_rclow, where the LP loop had 32. The loop's unity-gain frequency follows the tuned gm,
+  so at ss_cold it rose from 8 MHz at code 0 to 20 MHz at code 127, while the node A poles follow only the square
+  root of their current. Gin's and Gq's node A, with L = 2 diodes and loads at 2 to 9 uA, have poles near 45 and
+  30 MHz, and their CMFB slices were 45% and 130% of their node A current against 17% in G1 and G2, so these two
+  slow paths carried 42% of the CMFB transconductance into BP. Fix: each CMFB sense pair is about an eighth of its
+  node A diode in gm. Gin uses two 0.63/1 halves over a 0.5/1 mirror, Gq two 0.42/2 halves over a 0.42/2.5 mirror
+  (a minimum-width PMOS carries about twice the current per micron), and G1 and G2 use 7.5/1 over 3/1 in place of
+  10/1 over 4/1, which keeps the coupled BP and LP loops above 45 degrees at ss_cold_rclow. Gin's L = 2 loads are
+  unchanged, so its matching is kept. The price is a larger static CM error, with BP up to 19 mV lower at ss_cold
+  and the lock code higher at the slow corners (block runs, common-mode loops).
+- **F servo out of headroom at FCODE 127 (attempt one).** At ss_hot, 20 replica slices of a 0.8/0.5 finger over a 1/1
+  unit give at most 132.6 uA of current difference with VF at VDDA (an isolated replica pair, VDDA/2 plus and minus
+  VDDA/18), against the 163.7 uA that the F DAC sources at code 127, so VF rests at 1.65 V with no loop gain. A
+  stronger unit in every slice and replica was tried on the revision before the CMFB resizing (loops bench, an f0
+  run at FCODE 0, 64 and 127, ota_phase at ff_cold, the tune bench at tt):
+
+  | Unit | VF at FCODE 127, ss_hot | F servo gain there | f0 at FCODE 0 and 127, tt | Lead at 40 MHz, ff_cold, Gin and Gq |
+  |---|---|---|---|---|
+  | 1/1 | 1.651 V | -58.8 dB | 25.87, 56.61 MHz | 0.79, 0.77 deg |
+  | 1.5/0.7 | 1.596 V | 9.0 dB | 27.92, 57.28 MHz | 1.45, 1.34 deg |
+  | 1.6/0.7 | 1.522 V | 22.3 dB | 28.13, 57.36 MHz | 1.68, 1.58 deg |
+  | 1.8/0.7 | 1.394 V | 36.9 dB | 28.52, 57.51 MHz | 2.20, 2.16 deg |
+
+  Every unit that holds code 127 at ss_hot lifts the bottom of the range over the 28 MHz of range_low at tt. The
+  stronger unit works near saturation at low codes, where the slice gm rises by about 3% for every 10 mV that the
+  input common mode falls, and BP and LP sit 41 mV (tt) and 30 mV (ss_hot) below VCMREF, where the replica is
+  biased. So the core's gm at low codes exceeds the replica's. With 1.6/0.7 the tune bench at tt also held FCODE 58
+  from a start of 59 and gave -0.64 dB of gain, and BP gm/gout at ff_cold fell from 43.9 to 36.5. Not kept. The
+  cause to fix first is the core's common mode below VCMREF.
 - **CM regulation under mismatch.** In one ss_cold sample LP's common mode moved 80 mV and the VF centre went to
   1.23 V. The CM loop gain is 2 to 9 dB below the first cut's, because node A's diode is now 1.2 loads. Open.
 
@@ -145,6 +175,18 @@ named, while designing, unless an entry names the CI run.
   start, VF rose 9 mV with it, and LP's phase at f1 still moved by more than a degree every 0.3 us. The reference
   integrators' leaks and the 0.2 MHz couplings load VCMREF, whose follower is a single stage at 7.5 uA a
   side, and at ss_cold the slices' gm moves steeply with their common mode. Not fixed yet.
+- **Wake-up over 2 us at the slow corners.** The CI run of 9f85729 gave 2.075 us at ss_hot and 2.275 us at ss_cold.
+  Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a run) showed two causes.
+  VCMREF rose in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos, whose replicas sit at
+  VCMREF, drove VF to 1.66 V at ss_hot, from where it came down slowly. At ss_cold the XP precharge kicked the 0.3 V
+  mux bias VLO, which is loaded by about 10 pF of couplings through 50 kohm, 0.15 V up, and after the pulse XP's
+  common mode settled for microseconds through its 0.2 MHz coupling, so the output envelope was still growing at
+  3 us. Fixes, one at a time: the follower at 45 uA (ss_hot 2.1 to 1.6 us), the IF nodes held at VLO by the
+  precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on VLO during the pulse (1.7 us),
+  and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled when XP is released (ss_cold 1.3 us,
+  ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor connected after the pulse, which pulled
+  VLO to 0.03 V (2.425 us). With the CMFB resizing as well, the wake bench gives 1.475 us at ss_cold (FCODE 117)
+  and 1.4 us at ss_hot (FCODE 89).
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
