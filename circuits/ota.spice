@@ -89,20 +89,15 @@ xa aown aown vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 as=10.15 ad=8.7 ps
 xlp outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
 xln outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9
 
-* CMFB, an eighth of the node A diode
+* CMFB, two slices
 * The neighbour's node A and VAREF each drive a PMOS slice, and the difference
 * of the two currents goes into node A. An NMOS pair cannot compare them,
 * because node A sits near 0.45 V at ss_cold, below its threshold. vbn is
 * therefore unused.
-* Every transconductor gets the same eighth, so no node A carries more than
-* its share of the CM loop gain. At FCODE 127 with slow transistors and low
-* MIM the coupled BP and LP CM loops cross near 20 MHz, where the node A
-* poles take most of the margin. The quarter taken here moves that crossing
-* down.
-xfs aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=2 as=2.175 ad=1.0875 ps=16.16 pd=8.08
-xfr fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=2 as=2.175 ad=1.0875 ps=16.16 pd=8.08
-xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xfs aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
+xfr fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
+xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
 .subckt rodqf_ota_in inp inn outp outn vtune asense aown varef vbn vdda vss
@@ -143,16 +138,13 @@ xlp1 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.5
 xln0 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xln1 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* CMFB, an eighth of the node A diode
-* The L = 2 node A here has its pole near 40 MHz at ss_cold. With a whole
-* slice of CMFB this slow path carried a fifth of the BP CM loop and took
-* most of its margin at FCODE 127.
-xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=1 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
-xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=1 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
-xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=1 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
-xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=1 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
-xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* CMFB, one slice
+xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends
 
 .subckt rodqf_ota_q inp inn outp outn vtune asense aown varef vbn vdda vss
@@ -186,14 +178,11 @@ xlp1 outp aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=
 xln0 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xln1 outn aown vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=2 as=1.015 ad=1.015 ps=7.58 pd=7.58
 
-* CMFB, an eighth of the node A diode in gm
-* Node A here has its pole near 30 MHz at ss_cold, the slowest in the core.
-* A minimum-width PMOS carries about twice the current per micron of a wide
-* one, so the sense pair needs L = 2 to come down to that share.
-xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* CMFB, one slice
+xfs0 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfs1 aown asense vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfr0 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfr1 fr varef vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xfd fr fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfm aown fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends

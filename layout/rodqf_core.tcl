@@ -123,15 +123,15 @@ proc ota_main {p inp inn outp outn vtune asense aown} {
     set loads {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
     add_row pfet 5 1 [expand [mirrored $loads] [dict create \
         a [list vdda $aown $aown] lp [list vdda $aown $outp] ln [list vdda $aown $outn] \
-        fs [list vdda $asense $aown 3.75] fr [list vdda varef ${p}_fr 3.75]] $p]
-    add_row nfet 3 1 [expand {fd fm} [dict create \
+        fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
+    add_row nfet 4 1 [expand {fd fm} [dict create \
         fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
 
-proc ota_cmfb {p asense aown pw pl nw nl} {
-    add_row pfet $pw $pl [expand {fs fr fr fs} [dict create \
+proc ota_cmfb {p asense aown} {
+    add_row pfet 2.5 1 [expand {fs fr fr fs} [dict create \
         fs [list vdda $asense $aown] fr [list vdda varef ${p}_fr]] $p]
-    add_row nfet $nw $nl [expand {fd fm} [dict create \
+    add_row nfet 2 1 [expand {fd fm} [dict create \
         fd [list vss ${p}_fr ${p}_fr] fm [list vss ${p}_fr $aown]] $p]
 }
 
@@ -144,7 +144,7 @@ add_row nfet 0.42 0.5 [expand $half [dict create \
     p {bpn xp gin_sp%} n {bpp xn gin_sn%} cp {ain xp gin_scp%} cn {ain xn gin_scn%}] gin] 0 [u 2.9]
 add_row pfet 5 2 [expand {a lp ln a a ln lp a} [dict create \
     a {vdda ain ain} lp {vdda ain bpp} ln {vdda ain bpn}] gin]
-ota_cmfb gin a1 ain 0.63 1 0.5 1
+ota_cmfb gin a1 ain
 
 # Gq: BP to BP on VQ
 set block gq
@@ -156,7 +156,7 @@ add_row nfet 0.5 0.5 [expand {cp mp mn cn cn mn mp cp} [dict create \
     mp {bpn bpn gq_sp%} mn {bpp bpp gq_sn%} cp {aq bpn gq_sp% 0.42} cn {aq bpp gq_sn% 0.42}] gq] 0 [u 2.9]
 add_row pfet 3.5 2 [expand {lp ln ln lp} [dict create lp {vdda aq bpp} ln {vdda aq bpn}] gq]
 add_row pfet 2.95 2 [expand {a a a a} [dict create a {vdda aq aq}] gq_diode]
-ota_cmfb gq a1 aq 0.42 2 0.42 2.5
+ota_cmfb gq a1 aq
 
 # G2: LP to BP with its inputs swapped, and G1: BP to LP
 set block g2
