@@ -116,21 +116,24 @@ named, while designing, unless an entry names the CI run.
 - **Mixed-width rows.** Ring ties landed inside the taller devices. Fix: each device is aligned by its own ring.
 - **OTA excess phase on the extracted core.** Gin, G2 and Gq lead by 0.52 to 0.79 degrees at the fast corners and
   G1 by 0.53 at ff_cold, over the 0.5 degree line (ota_phase run on the extracted core). Open.
-- **CM loops short of margin at the top code.** At FCODE 127 the BP common-mode loop had 42.5 degrees at ss_cold
-  and 18 degrees at ss_cold_rclow, where the LP loop had 32. The loop's unity-gain frequency follows the tuned gm,
-  so at ss_cold it rose from 8 MHz at code 0 to 20 MHz at code 127, while the node A poles follow only the square
-  root of their current. Gin's and Gq's node A, with L = 2 diodes and loads at 2 to 9 uA, have poles near 45 and
-  30 MHz, and their CMFB slices were 45% and 130% of their node A current against 17% in G1 and G2, so these two
-  slow paths carried 42% of the CMFB transconductance into BP. Fix: each CMFB sense pair is about an eighth of its
-  node A diode in gm. Gin uses two 0.63/1 halves over a 0.5/1 mirror, Gq two 0.42/2 halves over a 0.42/2.5 mirror
-  (a minimum-width PMOS carries about twice the current per micron), and G1 and G2 use 7.5/1 over 3/1 in place of
-  10/1 over 4/1, which keeps the coupled BP and LP loops above 45 degrees at ss_cold_rclow. Gin's L = 2 loads are
-  unchanged, so its matching is kept. The price is a larger static CM error, with BP up to 19 mV lower at ss_cold
-  and the lock code higher at the slow corners (block runs, common-mode loops).
+- **CM loops short of margin at the top code (attempt one).** At FCODE 127 the BP common-mode loop has 42.5 degrees
+  at ss_cold and 18 degrees at ss_cold_rclow, where the LP loop has 32. The loop's unity-gain frequency follows the
+  tuned gm, so at ss_cold it rises from 8 MHz at code 0 to 20 MHz at code 127, while the node A poles follow only
+  the square root of their current. Gin's and Gq's node A, with L = 2 diodes and loads at 2 to 9 uA, have poles
+  near 45 and 30 MHz, and their CMFB slices are 45% and 130% of their node A current against 17% in G1 and G2, so
+  these two slow paths carry 42% of the CMFB transconductance into BP. The attempt made every CMFB sense pair
+  about an eighth of its node A diode in gm (Gin two 0.63/1 halves over a 0.5/1 mirror, Gq two 0.42/2 halves over
+  a 0.42/2.5 mirror, G1 and G2 7.5/1 over 3/1 in place of 10/1 over 4/1). The loops bench gave 69 degrees or more
+  at codes 0 and 127 at every corner, and 52 and 58 at ss_cold_rclow (block runs, common-mode loops). The lower
+  CMFB gain left BP up to 19 mV and LP up to 5 mV lower, away from Gin's input common mode at VCMREF, and the CI
+  run of d7df884 then gave a passband gain of +1.42 dB at ss_cold and -1.19 dB at ff_cold (limit 1 dB), a lock
+  code of 117 at ss_cold, outside the middle 96 codes (0.80% steps), and 9 and 10 updates at ff_cold and ss_hot.
+  Not kept. The CM loops need their margin without a larger static error, which points at the same cause as the
+  servo headroom below: the core's common mode sits under VCMREF.
 - **F servo out of headroom at FCODE 127 (attempt one).** At ss_hot, 20 replica slices of a 0.8/0.5 finger over a 1/1
   unit give at most 132.6 uA of current difference with VF at VDDA (an isolated replica pair, VDDA/2 plus and minus
   VDDA/18), against the 163.7 uA that the F DAC sources at code 127, so VF rests at 1.65 V with no loop gain. A
-  stronger unit in every slice and replica was tried on the revision before the CMFB resizing (loops bench, an f0
+  stronger unit in every slice and replica was tried on the revision of 9f85729 (loops bench, an f0
   run at FCODE 0, 64 and 127, ota_phase at ff_cold, the tune bench at tt):
 
   | Unit | VF at FCODE 127, ss_hot | F servo gain there | f0 at FCODE 0 and 127, tt | Lead at 40 MHz, ff_cold, Gin and Gq |
@@ -185,8 +188,7 @@ named, while designing, unless an entry names the CI run.
   precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on VLO during the pulse (1.7 us),
   and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled when XP is released (ss_cold 1.3 us,
   ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor connected after the pulse, which pulled
-  VLO to 0.03 V (2.425 us). With the CMFB resizing as well, the wake bench gives 1.475 us at ss_cold (FCODE 117)
-  and 1.4 us at ss_hot (FCODE 89).
+  VLO to 0.03 V (2.425 us).
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the

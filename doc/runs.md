@@ -36,12 +36,12 @@ The lock codes sit in the middle of the range, so neither stops the filter from 
 signoff/pending. The dac_sweep run also prints a step of -1.04% (ff_hot_low) and -1.13% (ff_hot_rchigh) in the
 Q DAC's reference current, which is not monotonic there. Every other figure holds.
 
-## Common-mode loops after the CMFB resizing (signoff sim loops)
+## Common-mode loops with a smaller CMFB, not kept (signoff sim loops)
 
 Phase margins of the BP and LP common-mode loops in degrees at FCODE 0 and 127, from the loops bench (schematic
 core body with the drawn core's wiring capacitors), one run a corner, with the crossings from runs/crossings.toml.
-The last column is the BP loop at code 127 before the resizing. The other benches of `make crossings` were not
-rerun, so the crossings table above still holds the earlier loop rows.
+The last column is the BP loop at code 127 of the design as kept. The change was reverted after the CI run of
+d7df884 (passband gain and lock code, see doc/failures.md), so the crossings table above holds for the design.
 
 | Corner | BP, code 0 | LP, code 0 | BP, code 127 | LP, code 127 | BP, code 127 before |
 |---|---|---|---|---|---|
@@ -54,18 +54,17 @@ rerun, so the crossings table above still holds the earlier loop rows.
 | ff_hot_low | 93.8 | 95.9 | 71.8 | 81.1 | 37.3 |
 | ff_hot_rchigh | 97.5 | 98.5 | 88.0 | 92.5 | 69.4 |
 
-At ss_cold the BP loop now crosses at 11.5 MHz at code 127 (20.5 MHz before) and at 4.3 MHz at code 0 (8.1 MHz
-before). Its DC loop gain at code 0 is about 4 dB lower, 15.5 dB at tt against 19.9 dB. The F servo still has no
-loop gain at code 127 at ss_hot and ff_hot_low, so loop_stability still misses at ss_hot on the servo alone.
+With it, the BP loop at ss_cold crossed at 11.5 MHz at code 127 (20.5 MHz before) and at 4.3 MHz at code 0
+(8.1 MHz before), and its DC loop gain at code 0 was about 4 dB lower, 15.5 dB at tt against 19.9 dB.
 
-The lower CMFB gain leaves a larger static error. With the core centred at 40 MHz (core_op), node A of G1 sits 18
-mV above VAREF at tt and 32 mV above it at ss_cold, against 11 and 19 mV before. The BP common mode is 5 mV
-(ff_hot) to 19 mV (ss_cold) lower and the LP common mode 2 to 5 mV lower, so the slow corners need more VF for
+The lower CMFB gain left a larger static error. With the core centred at 40 MHz (core_op), node A of G1 sat 18
+mV above VAREF at tt and 32 mV above it at ss_cold, against 11 and 19 mV before. The BP common mode was 5 mV
+(ff_hot) to 19 mV (ss_cold) lower and the LP common mode 2 to 5 mV lower, so the slow corners needed more VF for
 the same f0. The centring VF rose by 24 mV at ss_cold, 28 mV at ss_hot and 4 mV at tt, and the wake bench's
-search found FCODE 117 at ss_cold (108 before) and 89 at ss_hot (82 before). The core draws 36 to 44 uA less.
-The transconductors' excess phase on the extracted core changed by 0.08 degrees or less (ota_phase), and the
-worst line, Gin at ff_cold, is -0.80 degrees against -0.79. BP gm/gout at ff_cold is 40.3 against 43.9. The cmrr
-bench at tt gives a mean of 35.4 dB and a mean less 3 sigma of 19.1 dB, against 35.3 and 16.1 dB before.
+search found FCODE 117 at ss_cold (108 before) and 89 at ss_hot (82 before). The core drew 36 to 44 uA less.
+The transconductors' excess phase on the extracted core changed by 0.08 degrees or less (ota_phase), BP gm/gout
+at ff_cold was 40.3 against 43.9, and the cmrr bench at tt gave a mean less 3 sigma of 19.1 dB against 16.1 dB.
+The CI run of d7df884 then found the passband gain at +1.42 dB (ss_cold) and -1.19 dB (ff_cold).
 
 ## Lock transient run time
 
