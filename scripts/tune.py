@@ -21,9 +21,7 @@ F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
 F_OFFSET, Q_OFFSET, MOVED = 3, 2, 2
 # the side of the FCODE start alternates over the corners
 START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
-# The record holds 8 updates (the last at 9.34 us) and the windows after LOCK. A run with no LOCK by then
-# has already failed the row, so a longer record would only spend CPU time.
-STOP_S = 10.5e-6
+STOP_S = 13e-6
 # the tuning range must span 28 to 52 MHz at the typical corner
 RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
 

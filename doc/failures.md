@@ -178,17 +178,21 @@ named, while designing, unless an entry names the CI run.
   start, VF rose 9 mV with it, and LP's phase at f1 still moved by more than a degree every 0.3 us. The reference
   integrators' leaks and the 0.2 MHz couplings load VCMREF, whose follower is a single stage at 7.5 uA a
   side, and at ss_cold the slices' gm moves steeply with their common mode. Not fixed yet.
-- **Wake-up over 2 us at the slow corners.** The CI run of 9f85729 gave 2.075 us at ss_hot and 2.275 us at ss_cold.
-  Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a run) showed two causes.
-  VCMREF rose in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos, whose replicas sit at
-  VCMREF, drove VF to 1.66 V at ss_hot, from where it came down slowly. At ss_cold the XP precharge kicked the 0.3 V
-  mux bias VLO, which is loaded by about 10 pF of couplings through 50 kohm, 0.15 V up, and after the pulse XP's
-  common mode settled for microseconds through its 0.2 MHz coupling, so the output envelope was still growing at
-  3 us. Fixes, one at a time: the follower at 45 uA (ss_hot 2.1 to 1.6 us), the IF nodes held at VLO by the
-  precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on VLO during the pulse (1.7 us),
-  and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled when XP is released (ss_cold 1.3 us,
-  ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor connected after the pulse, which pulled
-  VLO to 0.03 V (2.425 us).
+- **Wake-up over 2 us at the slow corners (attempt one).** The CI run of 9f85729 gave 2.075 us at ss_hot and
+  2.275 us at ss_cold. Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a
+  run) showed two causes. VCMREF rises in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos,
+  whose replicas sit at VCMREF, drive VF to 1.66 V at ss_hot, from where it comes down slowly. At ss_cold the XP
+  precharge kicks the 0.3 V mux bias VLO, which is loaded by about 10 pF of couplings through 50 kohm, 0.15 V up,
+  and after the pulse XP's common mode settles for microseconds through its 0.2 MHz coupling, so the output
+  envelope was still growing at 3 us. Fixes tried one at a time: the follower at 45 uA (ss_hot 2.1 to 1.6 us), the
+  IF nodes held at VLO by the precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on VLO
+  during the pulse (1.7 us), and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled when XP
+  is released (ss_cold 1.3 us, ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor connected
+  after the pulse, which pulled VLO to 0.03 V (2.425 us). The CI run of 5ac7210 confirmed 0.6 to 1.3 us at every
+  corner, but its tune bench held FCODE 68 from a start of 69 at tt and 84 from 85 at ss_hot, one code of movement
+  where the bench asks for two, so the loop's own lock point had moved about two codes above the AC lock code. Not
+  kept. The changes touch VCMREF and the mux side of XP, both of which the filter sees in tuning mode, which is the
+  open problem of the entry on the loop's lock point above.
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
