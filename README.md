@@ -41,37 +41,41 @@ picture is generated from that GDS by `make layout-picture` (layout/render.py).
 
 ## Results
 
-The table gives the figures of the one whole CI run of this revision (`.ci/run` on a clean clone, rows of
-`signoff run signoff/rodqf.toml`), with the tune figures at tt from the tune bench's own run just before it
-(`signoff sim signoff/rodqf.toml tune --corner tt`), where the CI run's tt transient ran past its guard time. The
-core is the extracted layout wherever a bench holds rodqf_core, and every other block is a schematic. The
-controller's RTL runs in d_cosim. Open rows are listed in signoff/pending with their reasons.
+The table gives the figures of the CI run of this revision (`.ci/run` on a clean clone of 5b0eb5b, rows of
+`signoff run signoff/rodqf.toml`). The core is the extracted layout wherever a bench holds rodqf_core, and every
+other block is a schematic. The controller's RTL runs in d_cosim. Open rows are listed in signoff/pending with
+their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt, lock: updates to LOCK | at most 8 | 3, moved 1 code | search timed out | no figure | 4, moved 1 code | search timed out | extracted core | open |
-| f0 error | within 2% | +0.97% | | | +0.87% | | extracted core | open |
-| q | 9.0 to 11.0 | 9.95 | | | 9.77 | | extracted core | open |
-| gain | within 1 dB | +0.17 dB | | | -1.01 dB | | extracted core | open |
-| f0_transient_vs_ac | within 0.5% | -0.63% | | | -0.78% | | extracted core | open |
-| power while tuning | at most 4.5 mW | 4.37 mW | | | | | extracted core | open (no CI figure) |
-| range_low, range_high | 28 and 52 MHz | 25.84, 56.62 MHz | | | | | extracted core | open (no CI figure) |
-| wake_up | at most 2 us | 1.00 us | | 2.075 us | 0.58 us | | extracted core | open |
-| pd_current at ff_hot | at most 2 uA | | | | | 0.07 uA | schematic | met |
-| phase_error, mean and 3 sigma of 10 samples | within 3 deg | -1.40, 5.15 | -2.46, 6.95 | -5.93, 2.71 | 0.16, 3.10 | -0.72, 3.51 | schematic | open |
-| cm_rejection_core, mean less 3 sigma of 10 samples | at least 30 dB | 16.1 dB | 10.6 dB | 13.8 dB | 4.2 dB | 9.4 dB | extracted core | open |
-| loop_stability, worst margin | at least 45 deg | | 42.5 deg | | | | schematic with the core's extracted wiring | open |
+| lock_tt, lock: updates to LOCK | at most 8 | 7 | 13 | 7 | 7 | 7 | extracted core | open |
+| start, held and AC lock FCODE | | 69, 66, 66 | 105, 110, 108 | 85, 83, 82 | 34, 38, 37 | 37, 33, 34 | extracted core | |
+| f0 error | within 2% | +0.05% | +1.27% | +0.17% | +0.46% | -0.21% | extracted core | met |
+| q | 9.0 to 11.0 | 9.78 | 9.48 | 9.80 | 9.97 | 9.88 | extracted core | met |
+| gain | within 1 dB | +0.01 dB | +0.60 dB | +0.07 dB | -0.85 dB | -0.11 dB | extracted core | met |
+| f0_transient_vs_ac | within 0.5% | -0.43% | -1.55% | -0.37% | -0.46% | -0.24% | extracted core | open |
+| power while tuning | at most 4.5 mW | 4.34 mW |  |  |  |  | extracted core | met |
+| range_low | at most 28 MHz | 25.84 MHz |  |  |  |  | extracted core | met |
+| range_high | at least 52 MHz | 56.62 MHz |  |  |  |  | extracted core | met |
+| wake_up | at most 2 us | 1.050 us | 2.275 us | 2.100 us | 0.575 us | 0.575 us | extracted core | open |
+| pd_current | at most 2 uA |  |  |  |  | 0.12 uA | schematic | met |
+| bias_startup, worst | at most 1 us | 0.169 us | 0.195 us | 0.183 us | 0.164 us | 0.160 us | schematic | met |
+| phase_error, mean less and plus 3 sigma of 10 samples | within 3 deg | -1.31, 4.60 | -7.70, 8.49 | -10.65, 5.39 | -3.09, 5.16 | -6.02, 6.16 | schematic | open |
+| cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 16.1 dB | 10.6 dB | 13.8 dB | 4.2 dB | 9.4 dB | extracted core | open |
+| loop_stability, worst margin | at least 45 deg | 56.8 deg | 42.5 deg | 0.0 deg | 66.9 deg | 59.1 deg | schematic with the core's extracted wiring | open |
+| im3 (stretch) | at most -40 dBc | -32.8 dBc | -24.0 dBc | -33.1 dBc | -28.0 dBc | -36.4 dBc | extracted core | open |
+| lock transient, CPU minutes | at most 10 | 24.12 | 33.06 | 24.45 | 25.00 | 22.00 | | open |
 
-The lock bench starts FCODE three codes from the AC lock code and fails when the loop moves it by less than two
-codes. In the CI run of this table, at about 90 mV of LP, the detector's phase error and the OTAs' compression
-put the loop's own lock point about two codes above the AC lock code (tt: AC 66, held 68; ff_cold: AC 37, held
-39), so a start on the upper side moved one code and the bench failed. The tuning amplitude is now about 62 mV,
-and at tt the loop goes from FCODE 69 to 66 in 7 updates with f0 +0.05%, Q 9.78, gain +0.01 dB, 4.34 mW and the
-transient f0 0.43% below the AC f0 (tune run at tt on the schematic, signoff sim). The table is not yet rerun. The phase-error and CMRR rows come from 10-sample runs of the phase and cmrr benches at
-every corner while designing (doc/failures.md), and the loop figures from `signoff sim signoff/rodqf.toml loops`
-at ss_cold and ff_cold. The drawn core passes DRC in Magic and KLayout and matches in LVS (216 devices, 14 ports,
-39,291 um2, 1534 fF of wiring). The lock transient takes 16 to 21 CPU minutes a corner, and a whole CI run takes
-over an hour on 8 cores.
+The lock bench starts FCODE three codes from the AC lock code (above it at tt, ss_hot and ff_hot, below it at
+ss_cold and ff_cold) and QCODE two codes off, and fails when the loop moves FCODE by less than two codes. At four
+corners the loop locks in 7 updates. At ss_cold it does not lock within the 13 us record: it walks FCODE up and
+QCODE down (to 110 and 36 against AC lock codes of 108 and 41) because the filter in tuning mode sits lower in f0
+and higher in Q than the AC response at the same codes. The same effect shows in f0_transient_vs_ac, and
+doc/failures.md has the diagnostic runs. The F servo has no loop gain at FCODE 127 at ss_hot, which gives the
+0 degrees of loop_stability. Attempts made on this revision and not kept (a stronger triode unit, a smaller CMFB,
+and faster wake-up biasing) are described in doc/failures.md with their runs. The drawn core passes DRC in Magic
+and KLayout and matches in LVS. The lock transient takes 22 to 33 CPU minutes a corner, and the sign-off of
+rodqf.toml took 41 minutes in this run.
 
 ## Ports
 
@@ -122,7 +126,7 @@ Run the tests:
     make test
 
 `make signoff` runs the whole sign-off of both configurations (every bench at every corner), and `.ci/run`
-does all of it as CI does, in about 30 minutes on 8 cores. Open items are listed in signoff/pending.
+does all of it as CI does, in about 45 minutes on 8 cores. Open items are listed in signoff/pending.
 
 ## Layout of the repository
 
