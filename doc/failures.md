@@ -124,8 +124,10 @@ named, while designing, unless an entry names the CI run.
   these two slow paths carry 42% of the CMFB transconductance into BP. The attempt made every CMFB sense pair
   about an eighth of its node A diode in gm (Gin two 0.63/1 halves over a 0.5/1 mirror, Gq two 0.42/2 halves over
   a 0.42/2.5 mirror, G1 and G2 7.5/1 over 3/1 in place of 10/1 over 4/1). The loops bench gave 69 degrees or more
-  at codes 0 and 127 at every corner, and 52 and 58 at ss_cold_rclow (block runs, common-mode loops). The lower
-  CMFB gain left BP up to 19 mV and LP up to 5 mV lower, away from Gin's input common mode at VCMREF, and the CI
+  at codes 0 and 127 at every corner, and 52 and 58 at ss_cold_rclow (block runs, common-mode loops). With the core
+  centred at 40 MHz (core_op) the centring VF rose 24 mV at ss_cold, the core drew 36 to 44 uA less, the excess
+  phase moved by 0.08 degrees or less (ota_phase), and the cmrr bench at tt gave 19.1 dB against 16.1 dB at mean
+  less 3 sigma. The lower CMFB gain left BP up to 19 mV and LP up to 5 mV lower, away from Gin's input common mode at VCMREF, and the CI
   run of d7df884 then gave a passband gain of +1.42 dB at ss_cold and -1.19 dB at ff_cold (limit 1 dB), a lock
   code of 117 at ss_cold, outside the middle 96 codes (0.80% steps), and 9 and 10 updates at ff_cold and ss_hot.
   Not kept. The CM loops need their margin without a larger static error, which points at the same cause as the

@@ -57,14 +57,8 @@ d7df884 (passband gain and lock code, see doc/failures.md), so the crossings tab
 With it, the BP loop at ss_cold crossed at 11.5 MHz at code 127 (20.5 MHz before) and at 4.3 MHz at code 0
 (8.1 MHz before), and its DC loop gain at code 0 was about 4 dB lower, 15.5 dB at tt against 19.9 dB.
 
-The lower CMFB gain left a larger static error. With the core centred at 40 MHz (core_op), node A of G1 sat 18
-mV above VAREF at tt and 32 mV above it at ss_cold, against 11 and 19 mV before. The BP common mode was 5 mV
-(ff_hot) to 19 mV (ss_cold) lower and the LP common mode 2 to 5 mV lower, so the slow corners needed more VF for
-the same f0. The centring VF rose by 24 mV at ss_cold, 28 mV at ss_hot and 4 mV at tt, and the wake bench's
-search found FCODE 117 at ss_cold (108 before) and 89 at ss_hot (82 before). The core drew 36 to 44 uA less.
-The transconductors' excess phase on the extracted core changed by 0.08 degrees or less (ota_phase), BP gm/gout
-at ff_cold was 40.3 against 43.9, and the cmrr bench at tt gave a mean less 3 sigma of 19.1 dB against 16.1 dB.
-The CI run of d7df884 then found the passband gain at +1.42 dB (ss_cold) and -1.19 dB (ff_cold).
+The lower CMFB gain left a larger static common-mode error, which moved the passband gain and the lock codes, so
+the change was reverted. Its core_op, ota_phase, cmrr and CI figures are with its entry in doc/failures.md.
 
 ## Lock transient run time
 
