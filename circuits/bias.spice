@@ -13,9 +13,9 @@ xpd2n pda pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 
 * IREF diode, W=2 L=2 units at 2.5 uA for matching and VGS near 0.8 V
 xnd iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 10 uA to the PMOS diode, 15 uA to the VCMREF buffer tail
+* 10 uA to the PMOS diode, 45 uA to the VCMREF buffer tail
 xnp pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnb btail iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnb btail iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=18 mult=18 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * PMOS mirror, W=2 L=1 units at 2.5 uA so that VSG stays near 1.15 V
 xpg pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -34,13 +34,15 @@ xr3 vmid r3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr4 r3 rbot vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsw rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* VCMREF follower, NMOS pair at 7.5 uA a side
-* W=4 L=1 keeps VGS near 0.65 V so the tail has 0.2 V at ss_cold; the PMOS
-* load runs at the mirror's current density.
-xma bdiode vmid btail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmb vcmref vcmref btail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xla bdiode bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb vcmref bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* VCMREF follower, NMOS pair at 22.5 uA a side
+* W=4 L=1 units keep VGS near 0.65 V so the tail has 0.2 V at ss_cold.
+* The tail current sets how fast VCMREF rises after PD falls. At 7.5 uA a side
+* the DAC servos ran VF to the rail while their replicas waited for VCMREF, and
+* the wake-up took 2.1 us at ss_hot.
+xma bdiode vmid btail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmb vcmref vcmref btail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xla bdiode bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 mult=6 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlb vcmref bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 mult=6 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * output pole, keeps the single stage stable for any load
 xcv vcmref vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 

@@ -16,8 +16,11 @@ xpdn_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 xpdh_p pd_hi pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdh_n pd_hi pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wake-up precharge pulse, about 0.5 us after PD falls
-xtimer_r pd_n wake vss sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm
+* wake-up precharge pulse, about 0.8 us after PD falls
+* XP is released at the VCMREF of that moment, and what VCMREF still rises
+* afterwards reaches XP only through the 0.8 us of its coupling. At 0.5 us
+* VCMREF was still 20 mV short at ss_cold.
+xtimer_r pd_n wake vss sky130_fd_pr__res_high_po w=0.35 l=370 $ 370 kohm
 xtimer_c vdda wake vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF, inverted until WAKE passes 0.9 V
 xpre_pa pre_x pd_hi vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre_pb pre_wake wake pre_x vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -136,6 +139,11 @@ xcif_p if_p inp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against 100 ohm,
 xcif_n if_n inn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xrif_p if_p vlo vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 2 MHz
 xrif_n if_n vlo vss sky130_fd_pr__res_high_po w=0.35 l=40
+* The precharge holds the IF nodes at 0.3 V as well. Left to their 40 kohm, they
+* took the kick of the XP precharge and handed it back to XP through the 0.2 MHz
+* coupling after the pulse, so that XP's common mode settled for microseconds.
+xpcif_p if_p pre vlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcif_n if_n pre vlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 0.3 V mux
 * The switches are NMOS only, since the PMOS half of a transmission gate does
@@ -156,9 +164,20 @@ xpcx_nn xn pre vcmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xpcx_np xn pre_n vcmref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mux bias, 5 uA
-xdiv_sw vtop pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiv_sw vtop pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so that the precharge divider drops under 10 mV
 xdiv_top vtop vlo vss sky130_fd_pr__res_high_po w=0.35 l=298 $ 300 kohm to 0.3 V
 xdiv_bot vlo vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kohm
+* The precharge pulse adds a divider of a tenth of the resistance from the same
+* switched top. The couplings load VLO with about 10 pF, and the XP precharge
+* kicked it 0.15 V up, which the 50 kohm divider alone took microseconds to undo.
+xboost_sw vboost pre_n vtop vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 kohm against 30 kohm
+xboost_t1 vboost boost1 vss sky130_fd_pr__res_high_po w=0.35 l=5.9 $ five units of about 6 kohm over one
+xboost_t2 boost1 boost2 vss sky130_fd_pr__res_high_po w=0.35 l=5.9
+xboost_t3 boost2 boost3 vss sky130_fd_pr__res_high_po w=0.35 l=5.9
+xboost_t4 boost3 boost4 vss sky130_fd_pr__res_high_po w=0.35 l=5.9
+xboost_t5 boost4 vlo vss sky130_fd_pr__res_high_po w=0.35 l=5.9
+xboost_b vlo boost_off vss sky130_fd_pr__res_high_po w=0.35 l=5.9
+xboost_off boost_off pre vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 ohm, under 1% of its unit
 xdec_lo vdda vlo vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.85 pF, inverted at 0.3 V
 
 * estimated wire loads
