@@ -169,32 +169,40 @@ named, while designing, unless an entry names the CI run.
   in place of thirteen and sixteen. At tt LP is 63.7 and 60.0 mV in the two windows, the transient f0 sits 0.43%
   below the AC f0 and the loop goes from FCODE 69 to 66, the AC lock code, in 7 updates (tune run at tt on the
   schematic, signoff sim). The other corners and the phase bench at the new amplitude are not run yet.
-- **Loop lock point away from the AC lock codes at ss_cold.** The CI run of 9f85729 found no LOCK at ss_cold. In
-  the tune run at ss_cold (signoff sim, extracted core) the loop started at FCODE 105 and QCODE 43 and walked to
-  110 and 36 in 12 updates, still moving when the 13 us record ended, against AC lock codes of 108 and 41. LP
-  against XP in its last windows read -46.1 and -137.4 degrees, which fit f0 39.88 MHz and Q 10.25, while the AC
-  response at the same codes gives 40.51 MHz and Q 9.48. So the filter in tuning mode is not the filter of normal
-  mode. Two effects were found in diagnostic runs at ss_cold at FCODE 110 and QCODE 36. A sine at XP of the
-  tuning amplitude (80 mV) in normal mode gives -39.0 and -130.7 degrees, against -40.1 and -126.1 at 19 mV, so
-  compression raises Q but hardly moves f0. In tuning mode at fixed codes, VCMREF fell 2 mV over 2 us after the
-  start, VF rose 9 mV with it, and LP's phase at f1 still moved by more than a degree every 0.3 us. The reference
-  integrators' leaks and the 0.2 MHz couplings load VCMREF, whose follower is a single stage at 7.5 uA a
-  side, and at ss_cold the slices' gm moves steeply with their common mode. Not fixed yet.
-- **Wake-up over 2 us at the slow corners (attempt one).** The CI run of 9f85729 gave 2.075 us at ss_hot and
-  2.275 us at ss_cold. Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a
-  run) showed two causes. VCMREF rises in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos,
-  whose replicas sit at VCMREF, drive VF to 1.66 V at ss_hot, from where it comes down slowly. At ss_cold the XP
+- **Lock transient started from a false operating point.** The tune bench ran its transient from PD low, and
+  at four of the five corners (all but ff_cold) ngspice's dynamic gmin stepping failed and true gmin stepping
+  ended at a false solution: VF 0.48 V against 1.24 V, VCMREF 47 mV low and 0.39 A drawn from VDDA (the tran.log
+  of each corner in the CI run of 5b0eb5b). From there XP recovered through its 400 kohm bias with a time
+  constant of about 2 us, and VCMREF and VF drifted for more than 8 us (VF rose 68 mV at ss_cold), so the loop
+  followed a moving filter. This is what the earlier diagnosis of the ss_cold lock read as a tuning-mode filter
+  with 1.55% less f0 than the AC response (-46.1 and -137.4 degrees against -40.9 and -126.5). Normal-mode sines
+  from the same start drifted just as much. Fix: the bench starts in power-down, whose operating point converges
+  at every corner, and wakes as the macro does, with the controller's 2.1 us of settling before the first
+  window. The wake-up fixes below are needed with it, since the slow VCMREF and the XP precharge left the same
+  drift after a real wake-up (VF 46 mV high at 2 us, ss_cold).
+- **Loop lock point away from the AC lock codes at ss_cold.** With a settled start the transient f0 sits 0.75%
+  below the AC f0 at ss_cold (-0.20 to -0.38% at the other corners), and the tuning-mode Q sits 2 to 7% above the
+  AC Q at every corner, since the OTAs compress at the tuning amplitude (LP 54 to 73 mV). At ss_cold the loop
+  went from FCODE 105 and QCODE 44 to 109 and 42 in four updates and then walked QCODE down to 37 one code an
+  update, so no LOCK came in the 13 us record (13 updates). The other corners locked in 5 to 7 updates (tune runs
+  of 87c5c6c, signoff sim, one corner a run). Attempt: the charging current cut from 9 and 11 units to 6.5 and 8
+  (LP 43 and 50 mV at tt). At tt the loop then locked in 3 updates at FCODE 68, one code from its start, with LP
+  against XP at -41.1 and -128.4 degrees, because the phase detector's own error grows as the amplitude falls,
+  and f0 came out 0.97% high. Not kept. Open: the compression at ss_cold (IM3 -24 dBc there) is the cause to fix.
+- **Wake-up over 2 us at the slow corners.** The CI run of 9f85729 gave 2.075 us at ss_hot and 2.275 us at
+  ss_cold. Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a run) showed
+  two causes. VCMREF rises in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos, whose
+  replicas sit at VCMREF, drive VF to 1.66 V at ss_hot, from where it comes down slowly. At ss_cold the XP
   precharge kicks the 0.3 V mux bias VLO, which is loaded by about 10 pF of couplings through 50 kohm, 0.15 V up,
   and after the pulse XP's common mode settles for microseconds through its 0.2 MHz coupling, so the output
-  envelope was still growing at 3 us. Fixes tried one at a time: the follower at 45 uA (ss_hot 2.1 to 1.6 us), the
-  IF nodes held at VLO by the precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on VLO
-  during the pulse (1.7 us), and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled when XP
-  is released (ss_cold 1.3 us, ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor connected
-  after the pulse, which pulled VLO to 0.03 V (2.425 us). The CI run of 5ac7210 confirmed 0.6 to 1.3 us at every
-  corner, but its tune bench held FCODE 68 from a start of 69 at tt and 84 from 85 at ss_hot, one code of movement
-  where the bench asks for two, so the loop's own lock point had moved about two codes above the AC lock code. Not
-  kept. The changes touch VCMREF and the mux side of XP, both of which the filter sees in tuning mode, which is the
-  open problem of the entry on the loop's lock point above.
+  envelope was still growing at 3 us. Fixes, tried one at a time: the follower at 45 uA (ss_hot 2.1 to 1.6 us),
+  the IF nodes held at VLO by the precharge (ss_cold 2.175 to 2.15 us), a divider of a tenth of the resistance on
+  VLO during the pulse (1.7 us), and the pulse lengthened from about 0.5 to 0.8 us so that VCMREF has settled
+  when XP is released (ss_cold 1.3 us, ss_hot 1.25 us). A first try of the VLO divider left its bottom resistor
+  connected after the pulse, which pulled VLO to 0.03 V (2.425 us). The CI run of 5ac7210 gave 0.6 to 1.3 us at
+  every corner, but its tune bench, still starting from the false operating point above, held FCODE 68 from 69
+  at tt, and the change was first taken out. With the bench starting in power-down it was put back: the tune runs
+  of 87c5c6c lock at tt, ss_hot, ff_cold and ff_hot and move FCODE by 2 to 4 codes.
 - **DC kick in the phase bench.** A 20 ns ramp on the LP sine left about 1 mV in the 0.2 MHz couplings. Fix: a
   200 ns raised-cosine fade-in, and the XP measurement taken after it.
 - **Step at TUNING.** With both steering devices on in normal mode, their mismatch split the tail unevenly and the
