@@ -188,7 +188,12 @@ named, while designing, unless an entry names the CI run.
   of 87c5c6c, signoff sim, one corner a run). Attempt: the charging current cut from 9 and 11 units to 6.5 and 8
   (LP 43 and 50 mV at tt). At tt the loop then locked in 3 updates at FCODE 68, one code from its start, with LP
   against XP at -41.1 and -128.4 degrees, because the phase detector's own error grows as the amplitude falls,
-  and f0 came out 0.97% high. Not kept. Open: the compression at ss_cold (IM3 -24 dBc there) is the cause to fix.
+  and f0 came out 0.97% high. Not kept. A second attempt raised VCMREF from a half to 0.5175 of VDDA (30 mV at
+  1.71 V), which gives the slices more overdrive at ss_cold. The transient f0 there then sat 0.36% under the AC
+  f0, but the tuning-mode Q still sat 3.3% above the AC Q, so QCODE walked from 46 to 40 with no LOCK in 13
+  updates, and the power at tt rose from 4.40 to 4.54 mW, over the 4.5 mW of the power row (tune runs at tt and
+  ss_cold). Not kept. At ss_cold a QCODE step moves Q by only about 0.6%, so a few percent of Q offset costs
+  five or more updates. Open.
 - **Wake-up over 2 us at the slow corners.** The CI run of 9f85729 gave 2.075 us at ss_hot and 2.275 us at
   ss_cold. Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a run) showed
   two causes. VCMREF rises in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos, whose
