@@ -66,16 +66,16 @@ their reasons.
 | im3 (stretch) | at most -40 dBc | -32.8 dBc | -24.0 dBc | -33.1 dBc | -28.0 dBc | -36.4 dBc | extracted core | open |
 | lock transient, CPU minutes | at most 10 | 24.12 | 33.06 | 24.45 | 25.00 | 22.00 | | open |
 
-The lock bench starts FCODE three codes from the AC lock code (above it at tt, ss_hot and ff_hot, below it at
-ss_cold and ff_cold) and QCODE two codes off, and fails when the loop moves FCODE by less than two codes. At four
-corners the loop locks in 7 updates. At ss_cold it does not lock within the 13 us record: it walks FCODE up and
-QCODE down (to 110 and 36 against AC lock codes of 108 and 41) because the filter in tuning mode sits lower in f0
-and higher in Q than the AC response at the same codes. The same effect shows in f0_transient_vs_ac, and
-doc/failures.md has the diagnostic runs. The F servo has no loop gain at FCODE 127 at ss_hot, which gives the
-0 degrees of loop_stability. Attempts made on this revision and not kept (a stronger triode unit, a smaller CMFB,
-and faster wake-up biasing) are described in doc/failures.md with their runs. The drawn core passes DRC in Magic
-and KLayout and matches in LVS. The lock transient takes 22 to 33 CPU minutes a corner, and the sign-off of
-rodqf.toml took 41 minutes in this run.
+The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE three
+codes from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two
+codes off. It fails when the loop moves FCODE by less than two codes. At four corners the loop locks in 5 to 7
+updates. At ss_cold it reaches FCODE 109 in four updates and then walks QCODE down one code an update, since the
+OTAs compress at the tuning amplitude and the tuning-mode Q sits about 4% above the AC Q there, so no LOCK comes
+within the 13 us record. The same compression puts the transient f0 0.75% under the AC f0 at ss_cold. The F servo
+has no loop gain at FCODE 127 at ss_hot, which gives the 0 degrees of loop_stability, and the BP common-mode loop
+at FCODE 127 keeps 42.5 degrees at ss_cold. The attempts made on these rows and not kept (stronger slices, three
+CMFB and CMFF changes, a lower tuning amplitude and a higher VCMREF) are described in doc/failures.md with their
+runs. The drawn core passes DRC in Magic and KLayout and matches in LVS.
 
 ## Ports
 

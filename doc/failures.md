@@ -132,6 +132,34 @@ named, while designing, unless an entry names the CI run.
   code of 117 at ss_cold, outside the middle 96 codes (0.80% steps), and 9 and 10 updates at ff_cold and ss_hot.
   Not kept. The CM loops need their margin without a larger static error, which points at the same cause as the
   servo headroom below: the core's common mode sits under VCMREF.
+- **CM loops short of margin at the top code (attempt two).** The CMFB share of the slow paths was moved into G1
+  and G2 at the same DC gain, with Gq's slice moved into G2 (three slices there), or with Gin's and Gq's slices
+  both moved into G1 and G2 (three slices each). On the loops bench the BP loop at FCODE 127 kept 41.2 and 49.3
+  degrees at ss_cold and 17.6 and 16.5 at ss_cold_rclow, where the second left the LP loop at 15.6 (42.5 and 18.0
+  before). G2's node A is no fast path for this loop, because it is also the LP sense line. What the BP loop puts
+  into it reaches G1's node A, the BP sense line, through G1's CMFB, so a larger share there raised the crossing
+  (31 MHz at ss_cold_rclow) instead of the phase. The single changes tried on the way agree. Less CMFB in G1 and G2,
+  or none in Gq, gave margin only with the DC gain it cost, and a faster Gq node A (L = 1, alone or with Gin's
+  share) gave 1 to 4 degrees. Each of the two moves also left BP or LP up to 3 mV further under VCMREF (schematic
+  core at the centring VF and VQ). Not kept.
+- **CM loops short of margin at the top code (attempt three).** Both CM loops sense through the node A of G1 and
+  G2, whose pole sat close enough to the BP loop's crossing at FCODE 127 to leave 42.5 degrees at ss_cold. Fix:
+  eight CMFF copies a side and a node A diode of 16 fingers in G1 and G2, 1.6 times a side's input and load in
+  place of 1.2, with the CMFB at three slices so that it stays a sixth of the diode and the loops keep their DC
+  gain. The BP and LP MIMs are trimmed to 19.95 and 20.7 um for the added copy gates and about 8 fF of wiring a
+  node. The loops bench gives the BP loop at FCODE 127 53.9 degrees at ss_cold and 64.2 or more at the other
+  corners, and 52.0 at ff_hot_low (37.3 before). With the core centred at 40 MHz (core_op) BP and LP sit 0.3 to
+  1.8 mV closer to VCMREF at every corner and crossing. The tune bench at tt holds FCODE 66 from 69 in 7 updates
+  with +0.14% of f0 error and 4.447 mW while tuning (4.336 mW before in the same run), and the core is 10.7%
+  larger. G2 leads by 0.007 to 0.013 degrees more at 40 MHz at every corner, and the other transconductors move by
+  0.004 degrees or less. With the MIMs left at their old size the excess phase came out smaller at the fast
+  corners, but the AC lock code at tt moved up to 67 and the tune bench held FCODE 69 from a start of 70, one code
+  of movement where it asks for two. The cmrr bench at mean less 3 sigma of 10 samples gave 19.9, 6.2, 6.9, 5.7
+  and 15.8 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot) against 16.1, 10.6, 13.8, 4.2 and 9.4 dB, on different
+  samples, since the added devices change every draw. Over 30 samples ss_cold and ss_hot gave 9.0 and 11.3 dB
+  against 13.6 and 17.6 dB, and 15.8 and 18.9 dB with the old MIMs, so the sample spread is larger than any effect
+  of the change and the rejection needs a larger run before this is merged. Still open at ss_cold_rclow, where the
+  BP loop at FCODE 127 keeps 37.5 degrees.
 - **F servo out of headroom at FCODE 127 (attempt one).** At ss_hot, 20 replica slices of a 0.8/0.5 finger over a 1/1
   unit give at most 132.6 uA of current difference with VF at VDDA (an isolated replica pair, VDDA/2 plus and minus
   VDDA/18), against the 163.7 uA that the F DAC sources at code 127, so VF rests at 1.65 V with no loop gain. A
@@ -151,6 +179,49 @@ named, while designing, unless an entry names the CI run.
   biased. So the core's gm at low codes exceeds the replica's. With 1.6/0.7 the tune bench at tt also held FCODE 58
   from a start of 59 and gave -0.64 dB of gain, and BP gm/gout at ff_cold fell from 43.9 to 36.5. Not kept. The
   cause to fix first is the core's common mode below VCMREF.
+- **F servo out of headroom at FCODE 127 (attempts two to four).** Three more slices were tried, each in every
+  transconductor and in both DAC replicas (loops bench at every corner and at ff_hot_low, ota_phase on the
+  extracted core, core_op and the tune bench at tt). Lead is the excess phase of Gin, G1, Gq and G2 at 40 MHz.
+
+  | Slice | VF at FCODE 127, ss_hot and ff_hot_low | F servo at ss_hot | Worst loop, ss_cold and ss_hot | f0 at FCODE 0 and 127, tt | Lead at ff_cold | Tune at tt |
+  |---|---|---|---|---|---|---|
+  | 0.8/0.5 over 1/1, as kept | 1.651, 1.631 V | no gain | 42.5, 0 deg | 25.84, 56.62 MHz | 0.79, 0.53, 0.77, 0.59 deg | 69 to 66, 4.34 mW |
+  | 0.8/0.5 over 1.2/0.5, F DAC base 396 | 1.548, 1.041 V | 18.7 dB, 95 deg | 42.3, 43.3 deg | 26.96, 57.41 MHz | 0.68, 0.41, 0.51, 0.46 deg | held 58 from 58, 4.37 mW |
+  | 1.6/0.5 over 1/1, F DAC base 405 | 1.382, 1.215 V | 43.6 dB, 88 deg | 56.3, 56.6 deg | 25.57, 57.14 MHz | 0.98, 0.80, 0.99, 0.83 deg | 66 to 64, 4.63 mW |
+  | 1/0.5 over 1/0.7 | 1.557, 1.175 V | 20.7 dB, 93 deg | 45.8, 46.9 deg | 26.95, 57.23 MHz | 0.67, 0.48, 0.48, 0.52 deg | held 62 from 63, 4.40 mW |
+
+  Every slice that holds code 127 at ss_hot also has more gm than the replica at low codes, as in attempt one, so
+  the lock codes fall (66 to 55, 63 and 60 at tt, 37 to 12, 29 and 21 at ff_cold). Cutting the F DAC's
+  base and adding the units to segment 0 brings code 0 back under 28 MHz without touching the middle 96 codes, at
+  the cost of steps of up to 2.2% over codes 0 to 16. Once the servo holds code 127, the tuned gm at ss_hot reaches
+  the code's value, and the BP common-mode loop at code 127 there falls from 58 to 43 degrees with the 1.2/0.5
+  unit. A wider finger runs the slices at more current, which speeds node A, so the 1.6/0.5 finger lifts that loop
+  to 56 degrees at ss_cold and ss_hot (48.8 at ff_hot_low) and meets the row everywhere. It also draws 0.573 mA in
+  the core against 0.464 mA at the tt centre, and the tune bench gave 4.63 mW while tuning. The 1/0.5 finger over a
+  1/0.7 unit meets the row at all five corners, keeps 4.40 mW and lowers the lead at the fast corners (ff_hot 0.38
+  to 0.48 degrees) with tt unchanged, but the loop's own lock point at tt sits about two codes above the AC lock
+  code. The tune bench held FCODE 62 from a start of 63, and f0_transient_vs_ac went to -0.60%. The 1.2/0.5 unit
+  gave -0.50% and did not move either, while the 1.6/0.5 finger gave -0.22% and moved two codes. At ff_cold the
+  1/0.5 finger walked from FCODE 18 to 24 (AC lock code 21) in 13 updates without LOCK, with f0_transient_vs_ac
+  at -0.94% and -1.53 dB of gain at the held codes. BP's common-mode loop at code 127 keeps only 38.9 degrees at
+  ff_hot_low with the 1/0.5 finger, where the servo itself has 84. At ss_cold_rclow that loop has 38.9 degrees
+  with the 1.6/0.5 finger and 22.9 with the 1/0.5 finger, against 18 as kept.
+
+  The extra lead of attempt one comes from the unit's channel, not its junctions. A single slice on the schematic
+  at ff_cold, at the same gm, leads by 0.145 degrees with the 1/1 unit, 0.22 with 1.6/0.7 (0.016 of it from the
+  larger junction), 0.08 with 1.2/0.5 and 0.09 with 1/0.5 over 1/0.7, and a 1.6 wide finger adds 0.04. The BP
+  gm/gout that ota_phase prints fell to 34.1 and 39.0 at ff_cold with the 1.2/0.5 and 1/0.7 units, but the bench
+  holds its Gq copy at 0.9 V while BP sits 25 mV lower. With the copy at BP's common mode the figure is 55 to 59
+  for the three slices (56.9 as kept). For the 1/0.7 unit the centre search at ff_cold needed its VF step halved at
+  each reversal again. None was kept. The 1/0.5 finger over 1/0.7 needs the loop's lock point at tt back on the
+  AC lock code, and the 1.6/0.5 finger needs about 0.13 mW found elsewhere. These tune runs still started from the
+  false operating point of the lock transient (below), so the 1/0.5 finger over 1/0.7 was run again with the
+  bench starting in power-down and the wake-up fixes (tune runs at tt and ff_hot, signoff run of
+  signoff/rodqf_core.toml). DRC and LVS pass. At tt and ff_hot the loop locked in 3 updates one code from its
+  start (FCODE 62 from 63 against an AC lock code of 60, and 28 from 29 against 26), with f0_transient_vs_ac at
+  -0.45 and -0.43% and 4.47 mW while tuning at tt. The shorter unit also widens Gin's spread, and
+  cm_rejection_core at mean less 3 sigma of 10 samples fell to 1.3, -0.3, 11.2, -15.5 and 0.9 dB (tt, ss_cold,
+  ss_hot, ff_cold, ff_hot). Not kept.
 - **CM regulation under mismatch.** In one ss_cold sample LP's common mode moved 80 mV and the VF centre went to
   1.23 V. The CM loop gain is 2 to 9 dB below the first cut's, because node A's diode is now 1.2 loads. Open.
 
