@@ -67,6 +67,11 @@ this revision (`signoff sim signoff/rodqf.toml tune --corner tt`, run folder
 build/signoff/rodqf.sim.tune/spec/tune/tt/) locked 5.14 us into the record after 3 updates and took 16.3 CPU
 minutes, with the machine's load average at 8.8 to 10.2 on 8 cores. The limit of 10 CPU minutes is not met.
 
+With the bench starting in power-down (87c5c6c, one `signoff sim` run a corner, three to five of them at once
+beside two other workers, load average 4.7 to 5.3 on 8 cores) the lock transient took 17.4 CPU minutes at tt
+(LOCK 6.82 us into the record), 20.8 at ss_hot, 23.2 at ff_cold, 22.5 at ff_hot (each LOCK at 8.50 us) and 31.8
+at ss_cold, which ran the whole 13 us record without LOCK.
+
 The time goes into the number of timepoints, not the step limit. A 3.5 us record of the same deck (extracted
 core, the first cut's DACs and input network) took 25,250 accepted and 6,330 rejected timepoints and 120,844
 iterations, about 0.14 ns a point, set by the edges of the references, comparators, buffers and flip-flop. A
