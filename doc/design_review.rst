@@ -132,7 +132,8 @@ read the first cut's circuits, benches and CI run as a design review, and then t
      - The lock bench passed at tt with no net move of the codes (start and held codes 58 and 83).
      - serious
      - FCODE starts three codes from the AC lock code, on alternating sides over the corners, and QCODE two
-       codes off. The bench fails when FCODE ends less than two codes from its start.
+       codes off. The bench fails when FCODE ends less than two codes from its start. The transient starts in
+       power-down, since from PD low ngspice found a false operating point at four corners.
      - tune bench (start, held and AC lock codes printed)
    * - T6
      - f0 was read at zero phase, which the IF coupling's lead moves 0.1 to 0.3% above the centre.
