@@ -21,9 +21,9 @@ xrefhi135 srchi135 0 0 vbench vbench ref_hi_m135 sky130_fd_sc_hd__buf_4
 
 * pins: PD and RESET_N released at 20 ns, TUNE rises at 100 ns
 * The run starts in power-down and wakes as the macro does. From PD low the
-* operating point at ss_cold was a false solution of true gmin stepping (VF
-* 0.48 V against 1.24 V, VCMREF 47 mV low), and the filter then drifted for
-* several microseconds while the loop tried to follow it.
+* operating point at four of the five corners was a false solution of true
+* gmin stepping (at ss_cold VF 0.48 V against 1.24 V, VCMREF 47 mV low), and
+* the filter then drifted for several microseconds while the loop followed it.
 vpdsrc pdsrc 0 pwl(0 {vdd_digital} 20n {vdd_digital} 20.1n 0)
 xpd pdsrc 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 vreset reset_n 0 pwl(0 0 20n 0 20.1n {vdd_digital})

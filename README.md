@@ -76,7 +76,8 @@ has no loop gain at FCODE 127 at ss_hot, which gives the 0 degrees of loop_stabi
 at FCODE 127 keeps 42.5 degrees at ss_cold. The attempts made on these rows and not kept (stronger slices, three
 CMFB and CMFF changes, a lower tuning amplitude and a higher VCMREF) are described in doc/failures.md with their
 runs. The wake-up fixes of this revision (a stronger VCMREF follower and a longer precharge that also holds the
-IF nodes and VLO) moved the phase error at tt (mean less and plus 3 sigma) from -1.31 and +4.60 to -4.00 and +6.35 degrees,
+IF nodes and VLO) moved the phase error at tt (mean less and plus 3 sigma) from -1.31 and +4.60 degrees in the CI run of 5b0eb5b
+to -4.00 and +6.35 degrees,
 which has not been looked into yet. The drawn core passes DRC in Magic and KLayout and matches in LVS. The lock transient
 takes 23 to 39 CPU minutes a corner under CI's load, and the sign-off of rodqf.toml took 47 minutes in this run.
 

@@ -216,8 +216,8 @@ named, while designing, unless an entry names the CI run.
   each reversal again. None was kept. The 1/0.5 finger over 1/0.7 needs the loop's lock point at tt back on the
   AC lock code, and the 1.6/0.5 finger needs about 0.13 mW found elsewhere. These tune runs still started from the
   false operating point of the lock transient (below), so the 1/0.5 finger over 1/0.7 was run again with the
-  bench starting in power-down and the wake-up fixes (tune runs at tt and ff_hot, signoff run of
-  signoff/rodqf_core.toml). DRC and LVS pass. At tt and ff_hot the loop locked in 3 updates one code from its
+  bench starting in power-down and the wake-up fixes (tune runs at tt and ff_hot and a signoff run of
+  signoff/rodqf_core.toml, all of fab1895 on branch settle_a4). DRC and LVS pass. At tt and ff_hot the loop locked in 3 updates one code from its
   start (FCODE 62 from 63 against an AC lock code of 60, and 28 from 29 against 26), with f0_transient_vs_ac at
   -0.45 and -0.43% and 4.47 mW while tuning at tt. The shorter unit also widens Gin's spread, and
   cm_rejection_core at mean less 3 sigma of 10 samples fell to 1.3, -0.3, 11.2, -15.5 and 0.9 dB (tt, ss_cold,
@@ -239,32 +239,36 @@ named, while designing, unless an entry names the CI run.
   the lock bench's start on the upper side moved only one code. Fix: nine charging units at f1 and eleven at f2
   in place of thirteen and sixteen. At tt LP is 63.7 and 60.0 mV in the two windows, the transient f0 sits 0.43%
   below the AC f0 and the loop goes from FCODE 69 to 66, the AC lock code, in 7 updates (tune run at tt on the
-  schematic, signoff sim). The other corners and the phase bench at the new amplitude are not run yet.
+  schematic, signoff sim). The other corners and the phase bench at the new amplitude are not run yet. These
+  tune runs started from the false operating point described below, so their transient figures are not those of
+  a settled filter.
 - **Lock transient started from a false operating point.** The tune bench ran its transient from PD low, and
   at four of the five corners (all but ff_cold) ngspice's dynamic gmin stepping failed and true gmin stepping
   ended at a false solution: VF 0.48 V against 1.24 V, VCMREF 47 mV low and 0.39 A drawn from VDDA (the tran.log
   of each corner in the CI run of 5b0eb5b). From there XP recovered through its 400 kohm bias with a time
-  constant of about 2 us, and VCMREF and VF drifted for more than 8 us (VF rose 68 mV at ss_cold), so the loop
-  followed a moving filter. This is what the earlier diagnosis of the ss_cold lock read as a tuning-mode filter
+  constant of about 2 us, and VCMREF and VF drifted for more than 8 us, so the loop followed a moving filter. A
+  transient of the macro at FCODE 110 and QCODE 36 with no input at ss_cold, from that start (a diagnostic deck,
+  not kept), had VF rise 68 mV over 8 us. This is what the earlier diagnosis of the ss_cold lock read as a tuning-mode filter
   with 1.55% less f0 than the AC response (-46.1 and -137.4 degrees against -40.9 and -126.5). Normal-mode sines
-  from the same start drifted just as much. Fix: the bench starts in power-down, whose operating point converges
+  at those codes from the same start (diagnostic decks, not kept) drifted by about 2 degrees in 0.5 us as well. Fix: the bench starts in power-down, whose operating point converges
   at every corner, and wakes as the macro does, with the controller's 2.1 us of settling before the first
   window. The wake-up fixes below are needed with it, since the slow VCMREF and the XP precharge left the same
-  drift after a real wake-up (VF 46 mV high at 2 us, ss_cold).
+  drift after a real wake-up (the same diagnostic transient from power-down had VF 46 mV high at 2 us at
+  ss_cold, and under 2 mV off from 1 us on with the fixes).
 - **Loop lock point away from the AC lock codes at ss_cold.** With a settled start the transient f0 sits 0.75%
   below the AC f0 at ss_cold (-0.20 to -0.38% at the other corners), and the tuning-mode Q sits 2 to 7% above the
   AC Q at every corner, since the OTAs compress at the tuning amplitude (LP 54 to 73 mV). At ss_cold the loop
   went from FCODE 105 and QCODE 44 to 109 and 42 in four updates and then walked QCODE down to 37 one code an
   update, so no LOCK came in the 13 us record (13 updates). The other corners locked in 5 to 7 updates (tune runs
   of 87c5c6c, signoff sim, one corner a run). Attempt: the charging current cut from 9 and 11 units to 6.5 and 8
-  (LP 43 and 50 mV at tt). At tt the loop then locked in 3 updates at FCODE 68, one code from its start, with LP
+  (tune run at tt of 690ad90, branch settle_amp, LP 43 and 50 mV). At tt the loop then locked in 3 updates at FCODE 68, one code from its start, with LP
   against XP at -41.1 and -128.4 degrees, because the phase detector's own error grows as the amplitude falls,
   and f0 came out 0.97% high. Not kept. A second attempt raised VCMREF from a half to 0.5175 of VDDA (30 mV at
   1.71 V), which gives the slices more overdrive at ss_cold. The transient f0 there then sat 0.36% under the AC
   f0, but the tuning-mode Q still sat 3.3% above the AC Q, so QCODE walked from 46 to 40 with no LOCK in 13
   updates, and the power at tt rose from 4.40 to 4.54 mW, over the 4.5 mW of the power row (tune runs at tt and
   ss_cold). Not kept. At ss_cold a QCODE step moves Q by only about 0.6%, so a few percent of Q offset costs
-  five or more updates. Open.
+  five or more updates (tune runs at tt and ss_cold of 97f5df9, branch settle_vcm). Open.
 - **Wake-up over 2 us at the slow corners.** The CI run of 9f85729 gave 2.075 us at ss_hot and 2.275 us at
   ss_cold. Wake runs with VF, VQ, VCMREF, XP and the mux nodes saved (signoff sim wake, one corner a run) showed
   two causes. VCMREF rises in about 0.6 us on its 15 uA follower tail, and meanwhile the DAC servos, whose
