@@ -43,24 +43,12 @@ actrl [d_ref_lo d_reset_n d_pd d_tune d_phase]
 adrive [d_sel d_tuning d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_lock]
 + [c_sel c_tuning c_f0 c_f1 c_f2 c_f3 c_f4 c_f5 c_f6 c_q0 c_q1 c_q2 c_q3 c_q4 c_q5 c_q6 lock] to_volts
 
-* the controller's output cells drive the macro's control pins; the static code bits
-* come through 1 kohm, which keeps the bench light
+* the controller's output cells drive the macro's control pins
 xbsel c_sel 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
 xbtuning c_tuning 0 0 vddd vddd tuning sky130_fd_sc_hd__buf_2
-rf0 c_f0 f0 1k
-rf1 c_f1 f1 1k
-rf2 c_f2 f2 1k
-rf3 c_f3 f3 1k
-rf4 c_f4 f4 1k
-rf5 c_f5 f5 1k
-rf6 c_f6 f6 1k
-rq0 c_q0 q0 1k
-rq1 c_q1 q1 1k
-rq2 c_q2 q2 1k
-rq3 c_q3 q3 1k
-rq4 c_q4 q4 1k
-rq5 c_q5 q5 1k
-rq6 c_q6 q6 1k
+
+* code bits: from the controller, or held at fixed codes for a tolerance check
+.include code_bits.inc
 
 * time in us as a node, for the stop condition
 vclock clock_us 0 pwl(0 0 100u 100)
@@ -73,10 +61,12 @@ save v(lock) v(sel) v(tuning) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(q0) v(
 save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(clock_us) i(vvdda) i(vvddd)
 
 * run to LOCK, then on through one more update's windows at the held codes
-stop when v(lock) > 0.8
+if stop_at_lock = 1
+  stop when v(lock) > 0.8
+end
 tran 0.25n $&stop_time 0 0.5n
 let last = length(time) - 1
-let lock_end = v(lock)[last]
+let lock_end = v(lock)[last] * stop_at_lock
 if lock_end gt 0.8
   let lock_seen_us = time[last] * 1e6
   let extra = lock_seen_us + 0.83

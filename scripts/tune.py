@@ -21,7 +21,11 @@ F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
 F_OFFSET, Q_OFFSET, MOVED = 3, 2, 2
 # the side of the FCODE start alternates over the corners
 START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
-STOP_S = 13e-6
+# The record ends one update past the lock row's limit of 8, which that row already fails, so a loop that has
+# not locked costs no more time: five settling windows after PD, nine updates of two 16-cycle windows each.
+WINDOW_S = 16 / F1
+LIMIT_UPDATES = 8
+STOP_S = (5 + 2 * (LIMIT_UPDATES + 1)) * WINDOW_S + 0.2e-6
 # the tuning range must span 28 to 52 MHz at the typical corner
 RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
 
@@ -96,6 +100,16 @@ def search(folder, corner):
     return fcode, qcode, max(steps) * 100.0, f0[0], f0[127]
 
 
+def core_extracted(netlist):
+    """1 where the bench's netlist holds rodqf_core as extracted from the layout, 0 where it holds the schematic."""
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        if re.match(r"\* rodqf_core\b", line):
+            return int("extracted by" in line)
+        if line.startswith(".subckt rodqf_core "):
+            return 0
+    raise BenchError(f"{netlist} holds no rodqf_core")
+
+
 def compile_controller(folder, fcode, qcode):
     image = folder / "rodqf_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image),
@@ -104,7 +118,9 @@ def compile_controller(folder, fcode, qcode):
 
 
 def transient(folder, vdd, vdd_digital):
-    deck = write_deck(folder, "tune_tran.sp", "tran.cir", {}, [f"let stop_time = {STOP_S}"])
+    (folder / "code_bits.inc").write_text((ROOT / "benches/controller_codes.inc").read_text())
+    deck = write_deck(folder, "tune_tran.sp", "tran.cir", {},
+                      [f"let stop_time = {STOP_S}", "let stop_at_lock = 1", *TRAN_OPTIONS])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK
     ngspice(folder, deck, 45)
@@ -177,6 +193,9 @@ def main():
     vdd_digital = float(environment("SIGNOFF_VDD_DIGITAL"))
     for name in ("fixture.sp", "codes.inc", "lock_search.inc"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
+
+    # which netlist the core rows come from, printed beside them
+    print(f"core_extracted = {core_extracted(environment('SIGNOFF_NETLIST'))}")
 
     fcode, qcode, step, f0_low, f0_high = search(folder, corner)
     print(f"search_fcode = {fcode}")
