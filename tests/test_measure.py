@@ -181,6 +181,27 @@ def test_phase_flip_close_flips_give_their_middle():
     assert spread == pytest.approx(1.2, abs=0.01)
 
 
+# 1 degree a sample, so the nearest sample is a third of a degree from the interpolated flip
+COARSE_PHASE = np.arange(-140.0, -129.5, 1.0)
+COARSE_EDGE = {"rising": [0.3, 0.9, 1.35, 1.8], "falling": [1.8, 1.35, 0.9, 0.3]}
+
+
+@pytest.mark.parametrize("edge, expected", [("rising", 1.0 / 3.0), ("falling", 2.0 / 3.0)])
+@pytest.mark.parametrize("sweep", ["up", "down"])
+def test_phase_flip_coarse_with_low_level(edge, expected, sweep):
+    # PHASE swings 0.3 to 1.8 V, so its 1.05 V crossing lies between -135 and -134 degrees, a third of the way
+    # on the rising edge and two thirds on the falling one. A sample at 0.9 V sits between half the swing and
+    # the true mid-level, which moves the flip if the low level is left out.
+    low, high = COARSE_EDGE[edge][0], COARSE_EDGE[edge][-1]
+    q = np.interp(COARSE_PHASE, np.arange(-136.0, -132.5, 1.0), COARSE_EDGE[edge], left=low, right=high)
+    phase = COARSE_PHASE if sweep == "up" else COARSE_PHASE[::-1]
+    q = q if sweep == "up" else q[::-1]
+    time = np.arange(phase.size) * 1e-9
+    error, spread = measure.phase_flip(time, phase, q, -135.0)
+    assert error == pytest.approx(expected, abs=0.01)
+    assert spread == 0.0
+
+
 def test_phase_flip_chatter_fails():
     time, phase, q = flip_record(-140.0, -130.0, -134.0, high_before=False)
     q[(phase > -137.0) & (phase < -136.5)] = 1.8
@@ -268,6 +289,28 @@ def test_lowpass_swapped_edges_fail():
 def test_lowpass_phase_out_of_range_fails():
     with pytest.raises(measure.MeasureError):
         measure.lowpass_from_phases(38.05e6, 45.0, 42.05e6, -135.0)
+
+
+@pytest.mark.parametrize("phase1, phase2", [(-0.01, -179.99), (-0.01, -90.0), (-45.0, -179.99)])
+def test_lowpass_phases_just_inside(phase1, phase2):
+    f1, f2 = 38.05e6, 42.05e6
+    f0, q = measure.lowpass_from_phases(f1, phase1, f2, phase2)
+    assert lowpass_phase_deg(f1, f0, q) == pytest.approx(phase1, abs=1e-6)
+    assert lowpass_phase_deg(f2, f0, q) == pytest.approx(phase2, abs=1e-6)
+
+
+# The cotangent repeats every 180 degrees, so a phase just outside the range reads as one just inside at the
+# other end, and each of these pairs would give a lowpass if its bound were not checked.
+@pytest.mark.parametrize("phase1, phase2", [(0.01, -179.995), (-45.0, 0.01), (-180.01, -45.0), (-0.005, -180.01)])
+def test_lowpass_phases_just_outside_fail(phase1, phase2):
+    with pytest.raises(measure.MeasureError, match="outside 0 to -180"):
+        measure.lowpass_from_phases(38.05e6, phase1, 42.05e6, phase2)
+
+
+@pytest.mark.parametrize("phase1, phase2", [(-45.0, -45.0), (-40.0, -41.0), (-100.0, -100.0)])
+def test_lowpass_impossible_pair_fails(phase1, phase2):
+    with pytest.raises(measure.MeasureError, match="fit no second-order lowpass"):
+        measure.lowpass_from_phases(38.05e6, phase1, 42.05e6, phase2)
 
 
 def test_fundamental_phase_and_amplitude():
