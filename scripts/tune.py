@@ -116,15 +116,25 @@ def transient(folder, vdd, vdd_digital):
 
 def analyse_transient(folder, vdd, vdd_digital):
     time, (lock, sel, tuning, lp, xp, idda, iddd) = measure.read_wrdata(folder / "tran.dat", 7)
-    _, (fsum, qsum) = measure.read_wrdata(folder / "codes.dat", 2)
+    code_time, (fsum, qsum) = measure.read_wrdata(folder / "codes.dat", 2)
+    if code_time.size != time.size:
+        raise BenchError(f"codes.dat holds {code_time.size} points against {time.size} in tran.dat")
+    if np.max(np.abs(code_time - time)) > 1e-9 * (time[-1] - time[0]):
+        raise BenchError("codes.dat is not on the time axis of tran.dat")
     high = vdd_digital / 2.0
+
+    tuning_on = tuning > high
+    if not tuning_on.any():
+        raise BenchError("TUNING never rose")
+    start = time[np.nonzero(tuning_on)[0][0]]
 
     # updates fall at the end of every B window, where SEL falls while tuning
     sel_high = sel > high
     falls = np.nonzero(sel_high[:-1] & ~sel_high[1:])[0] + 1
-    locked = np.nonzero(lock > high)[0]
-    if locked.size:
-        lock_time = time[locked[0]]
+    rises = np.nonzero(~sel_high[:-1] & sel_high[1:])[0] + 1
+    lock_edges = np.nonzero(~(lock[:-1] > high) & (lock[1:] > high))[0] + 1
+    if lock_edges.size:
+        lock_time = time[lock_edges[0]]
         updates = int(np.count_nonzero(time[falls] <= lock_time + 1e-9))
     else:
         lock_time = None
@@ -132,15 +142,31 @@ def analyse_transient(folder, vdd, vdd_digital):
 
     # held codes: the codes at the end of the record, read away from any edge
     stable = time[-1] - 20e-9
-    fcode = int(round(np.interp(stable, time, fsum) / vdd_digital))
-    qcode = int(round(np.interp(stable, time, qsum) / vdd_digital))
+    held_codes = []
+    for name, total in (("FCODE", fsum), ("QCODE", qsum)):
+        reading = np.interp(stable, time, total) / vdd_digital
+        code = int(round(reading))
+        if abs(reading - code) > 0.1 or not 0 <= code <= 127:
+            raise BenchError(f"the held {name} reads {reading:.2f}, not a code of 0 to 127")
+        held_codes.append(code)
+    fcode, qcode = held_codes
 
-    # LP against XP in the last whole A and B windows: settled, at the held codes after LOCK
-    rises = np.nonzero(~sel_high[:-1] & sel_high[1:])[0] + 1
-    if rises.size == 0 or falls.size == 0:
-        raise BenchError("no complete A and B windows in the record")
-    a_end = time[rises[-1]] - 2e-9
-    b_end = time[falls[-1]] - 2e-9 if time[falls[-1]] > time[rises[-1]] else time[-1] - 2e-9
+    # LP against XP in the last A window and the B window after it, at the held codes after LOCK. A window
+    # counts once it has run 16 periods of f2 (380 of its 420 ns), which keeps the B window that the end of
+    # the lock record cuts short, and drops one cut so short that its average would reach into the A window.
+    shortest = 16.0 / F2
+    windows = None
+    for rise in rises[::-1]:
+        before = falls[falls < rise]
+        a_start = max(time[before[-1]], start) if before.size else start
+        after = falls[falls > rise]
+        b_stop = time[after[0]] if after.size else time[-1]
+        if time[rise] - a_start >= shortest and b_stop - time[rise] >= shortest:
+            windows = time[rise], b_stop
+            break
+    if windows is None:
+        raise BenchError("no whole A and B windows in the record")
+    a_end, b_end = windows[0] - 2e-9, windows[1] - 2e-9
     phase1 = math.degrees(np.angle(measure.fundamental(time, lp, F1, a_end, 8) /
                                    measure.fundamental(time, xp, F1, a_end, 8)))
     phase2 = math.degrees(np.angle(measure.fundamental(time, lp, F2, b_end, 8) /
@@ -152,10 +178,6 @@ def analyse_transient(folder, vdd, vdd_digital):
     lp_f2 = abs(measure.fundamental(time, lp, F2, b_end, 8))
 
     # power while tuning, both supplies
-    tuning_on = tuning > high
-    if not tuning_on.any():
-        raise BenchError("TUNING never rose")
-    start = time[np.nonzero(tuning_on)[0][0]]
     inside = time >= start
     power = -(vdd * np.trapezoid(idda[inside], time[inside]) +
               vdd_digital * np.trapezoid(iddd[inside], time[inside])) / (time[inside][-1] - start)
