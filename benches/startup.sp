@@ -85,17 +85,20 @@ meas tran vcm_fin_b avg v(vcm_b) from=13.5u to=14u
 let out_a = out_a + (abs(v(vcm_a) - vcm_fin_a) gt 0.05 * vcm_fin_a)
 let out_b = out_b + (abs(v(vcm_b) - vcm_fin_b) gt 0.05 * vcm_fin_b)
 
-* Case A counts from PD release, case B from the end of the ramp
+* Case A counts from PD release, case B from VDDA reaching 1.71 V on its ramp
+* (the lowest supply). Case B is printed as it is: a negative figure means the
+* bias had settled before VDDA reached 1.71 V. t_vdda_low starts at -1 s, so a
+* failed meas gives a figure near 1e6 us.
 let pdhalf = vddd / 2
 meas tran t_release when v(pd_a)=$&pdhalf fall=1
-let t_ramp_end = 10u
+let t_vdda_low = -1
+meas tran t_vdda_low when v(vdda_b)=1.71 rise=1
 let last_a = vecmax((out_a gt 0) * time)
 let last_b = vecmax((out_b gt 0) * time)
 let settle_pd = (last_a - t_release) * 1e6
-let settle_ramp = (last_b - t_ramp_end) * 1e6
-if settle_ramp < 0
-  let settle_ramp = 0
-end
+let settle_ramp = (last_b - t_vdda_low) * 1e6
+let vdda_low_us = t_vdda_low * 1e6
+echo "vdda_low_us = $&vdda_low_us"
 echo "settle_us = $&settle_pd"
 echo "settle_us = $&settle_ramp"
 echo "settle_pd_release_us = $&settle_pd"

@@ -297,3 +297,12 @@ named, while designing, unless an entry names the CI run.
   (worse on the samples that finished, not kept). The same sine into both paths gives under 0.2 degrees without
   mismatch, so the mean comes from the replica's side: a DC of -1.4 to +2.9 mV left at the replica comparator's
   coupled gate and a duty shift of the replica XP of -150 ps (ss_cold) to +110 ps (ss_hot). Open.
+
+## Bias
+
+- **Supply-ramp start-up under the row at the slow corners.** Timed from VDDA reaching 1.71 V and no longer
+  clamped, case B of the startup bench reads -0.476 us at ss_cold and -0.477 us at ss_hot against 0 to 1 us
+  (+0.019 us at tt, +0.47 us at the fast corners). VCMREF, which follows VDDA, is the last output in its 5% band,
+  at 9.52 us on every corner, while a 1.71 V supply reaches 1.71 V only at the ramp's end at 10 us. The bias
+  currents settle 1.6 to 1.7 us before VDDA reaches 1.71 V. The figure is printed as it is and the row is missed
+  (build/runs/startup_after/, doc/runs.md). Open.

@@ -169,3 +169,32 @@ The spread between the corners is wider than the 1.3:1 of the plan. The servo ho
 the input devices' gm and the MIM spread move f0 on their own, so ff_cold locks at code 26 and ss_hot at 118. At
 ff_cold the step at the lock code is 0.87%, over the 0.5% of the f0 budget, and ss_cold (not in this run) runs
 out of range: its f0 at code 127 is 39.9 MHz in the tune bench. Both are open.
+
+## Bias start-up after a supply ramp (signoff sim startup)
+
+Case B of the startup bench ramps VDDA from 0 V over 10 us with PD low. It is now timed from the moment VDDA
+reaches 1.71 V on the ramp, the lowest supply of the specification, and printed as it is. Before, it was timed
+from the end of the ramp and a negative figure was clamped to 0. Both decks were run once at every corner with
+`signoff sim signoff/rodqf.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` (run folders
+build/runs/startup_before/ and build/runs/startup_after/, rodqf_bias as a schematic).
+
+| Corner | VDDA | VDDA reaches 1.71 V | PD release (case A) | supply ramp, before | supply ramp, after |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 9.50 us | 0.133 us | 0 us | +0.019 us |
+| ss_cold | 1.71 V | 10.00 us | 0.149 us | 0 us | -0.476 us |
+| ss_hot | 1.71 V | 10.00 us | 0.135 us | 0 us | -0.477 us |
+| ff_cold | 1.89 V | 9.05 us | 0.132 us | 0 us | +0.467 us |
+| ff_hot | 1.89 V | 9.05 us | 0.130 us | 0 us | +0.469 us |
+
+Case A reads the same in both runs. In case B the last output to settle is VCMREF at every corner. It follows
+VDDA (0.85 V at 1.71 V, 0.94 V at 1.89 V), so it enters its 5% band only once VDDA is within about 5% of its final
+value, 9.52 us into the ramp at every corner. The six bias currents settle well before that, at 7.80 us (tt),
+8.40 us (ss_cold) and 7.33 to 7.38 us (ff_hot), 1.6 to 1.7 us before VDDA reaches 1.71 V. These times come from the
+same deck with each output's last time outside its band printed, run once at tt, ss_cold and ff_hot and not kept.
+Timed from the end of the ramp, the same settling reads -0.48 us at every corner, which the old deck clamped to 0.
+
+At the slow corners, where the supply ends at 1.71 V, VDDA reaches 1.71 V only at the end of the ramp, after
+VCMREF has settled, so case B reads -0.48 us. The row bias_startup (0 to 1 us) is therefore missed at ss_cold and
+ss_hot. The run printed "row bias_startup, missed on the schematic: -0.476781 us (at least 0, at most 1) at ss_hot;
+10 values from -0.47678 to 0.46903, 2 outside". The row is not in signoff/pending, so a whole `signoff run` of
+rodqf.toml will fail on it. That run was not made here.
