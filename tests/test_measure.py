@@ -181,7 +181,7 @@ def test_phase_flip_close_flips_give_their_middle():
     assert spread == pytest.approx(1.2, abs=0.01)
 
 
-# 1 degree a sample, so the nearest sample is a third of a degree from the interpolated flip
+# 1 degree a sample, so the nearest sample is at least a third of a degree from the interpolated flip
 COARSE_PHASE = np.arange(-140.0, -129.5, 1.0)
 COARSE_EDGE = {"rising": [0.3, 0.9, 1.35, 1.8], "falling": [1.8, 1.35, 0.9, 0.3]}
 
