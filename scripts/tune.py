@@ -102,6 +102,8 @@ def search(folder, corner):
 
 def core_extracted(netlist):
     """1 where the bench's netlist holds rodqf_core as extracted from the layout, 0 where it holds the schematic."""
+    if not Path(netlist).is_file():
+        raise BenchError(f"{netlist}: no such file")
     for line in Path(netlist).read_text(errors="replace").splitlines():
         if re.match(r"\* rodqf_core\b", line):
             return int("extracted by" in line)
@@ -120,7 +122,7 @@ def compile_controller(folder, fcode, qcode):
 def transient(folder, vdd, vdd_digital):
     (folder / "code_bits.inc").write_text((ROOT / "benches/controller_codes.inc").read_text())
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {},
-                      [f"let stop_time = {STOP_S}", "let stop_at_lock = 1", *TRAN_OPTIONS])
+                      [f"let stop_time = {STOP_S}", "let stop_at_lock = 1"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK
     ngspice(folder, deck, 45)

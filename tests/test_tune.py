@@ -172,3 +172,26 @@ def test_half_code_fails(tmp_path):
     lock_record(tmp_path, half_code=True)
     with pytest.raises(tune.BenchError, match="FCODE reads"):
         tune.analyse_transient(tmp_path, VDD, VDD_DIGITAL)
+
+
+# which netlist the core rows come from
+CORE_EXTRACTED = "* The cells of bench tune\n* rodqf_core, extracted by Magic\n.subckt rodqf_core xp xn\n.ends\n"
+CORE_SCHEMATIC = "* The cells of bench tune\n* rodqf_core_body\n.subckt rodqf_core_body a b\n.ends\n" \
+                 "* rodqf_core\n.subckt rodqf_core xp xn\n.ends\n"
+
+
+@pytest.mark.parametrize("text, expected", [(CORE_EXTRACTED, 1), (CORE_SCHEMATIC, 0),
+                                            (".subckt rodqf_core xp xn\n.ends\n", 0)])
+def test_core_netlist(tmp_path, text, expected):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert tune.core_extracted(path) == expected
+
+
+def test_netlist_without_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* rodqf_core_body\n.subckt rodqf_core_body a b\n.ends\n")
+    with pytest.raises(tune.BenchError):
+        tune.core_extracted(path)
+    with pytest.raises(tune.BenchError):
+        tune.core_extracted(tmp_path / "missing.spice")
