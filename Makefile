@@ -9,7 +9,7 @@ RUN_OUT := $(BUILD)/runs
 
 .PHONY: all ctrl layout layout-picture tune test signoff lock fcode-sweep qcode-sweep servo-mismatch dac-loops \
 	dac-wake dac-sweep dac-tune dac-runs input-thd input-amplitude dff-skew ota-phase comparator-ac phase-sine runs \
-	crossings clean
+	crossings lock-hold clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -98,6 +98,10 @@ comparator-ac:
 # without the replica's waveform; compare with the phase bench at the same corner
 phase-sine:
 	for corner in $(CORNERS); do signoff sim $(RUNS) phase_sine --corner $$corner; done
+
+# the tuning-mode transient at the AC lock codes under each simulator setting of scripts/lock_hold.py
+lock-hold: ctrl layout
+	signoff sim $(RUNS) lock_hold --corner tt,ss_cold -j 2 --out $(RUN_OUT)/lock_hold
 
 runs: dac-runs input-thd input-amplitude dff-skew ota-phase comparator-ac phase-sine
 

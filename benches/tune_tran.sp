@@ -64,7 +64,7 @@ save v(xdut.lpp) v(xdut.lpn) v(xdut.xp) v(xdut.xn) v(clock_us) i(vvdda) i(vvddd)
 if stop_at_lock = 1
   stop when v(lock) > 0.8
 end
-tran 0.25n $&stop_time 0 0.5n
+tran 0.25n $&stop_time 0 $&max_step
 let last = length(time) - 1
 let lock_end = v(lock)[last] * stop_at_lock
 if lock_end gt 0.8

@@ -26,6 +26,8 @@ START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
 WINDOW_S = 16 / F1
 LIMIT_UPDATES = 8
 STOP_S = (5 + 2 * (LIMIT_UPDATES + 1)) * WINDOW_S + 0.2e-6
+# step limit of the lock transient; edges, not this limit, set most of its time points
+TRAN_STEP = ["let max_step = 0.5e-9"]
 # the tuning range must span 28 to 52 MHz at the typical corner
 RANGE_LOW_HZ, RANGE_HIGH_HZ = 28e6, 52e6
 
@@ -122,7 +124,7 @@ def compile_controller(folder, fcode, qcode):
 def transient(folder, vdd, vdd_digital):
     (folder / "code_bits.inc").write_text((ROOT / "benches/controller_codes.inc").read_text())
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {},
-                      [f"let stop_time = {STOP_S}", "let stop_at_lock = 1"])
+                      [f"let stop_time = {STOP_S}", "let stop_at_lock = 1", *TRAN_STEP])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK
     ngspice(folder, deck, 45)
