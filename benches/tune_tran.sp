@@ -83,5 +83,8 @@ wrdata tran.dat v(lock) v(sel) v(tuning) lp xp idda iddd
 let fsum = v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
 let qsum = v(q0) + 2*v(q1) + 4*v(q2) + 8*v(q3) + 16*v(q4) + 32*v(q5) + 64*v(q6)
 wrdata codes.dat fsum qsum
+
+* time points, rejected steps, iterations and where the time went, for tran.log
+rusage all
 .endc
 .end

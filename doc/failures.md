@@ -306,3 +306,18 @@ named, while designing, unless an entry names the CI run.
   at 9.52 us on every corner, while a 1.71 V supply reaches 1.71 V only at the ramp's end at 10 us. The bias
   currents settle 1.6 to 1.7 us before VDDA reaches 1.71 V. The figure is printed as it is and the row is missed
   (build/runs/startup_after/, doc/runs.md). Open.
+
+# Third revision: CI within its budget
+
+## Benches
+
+- **Lock transient over 10 CPU minutes a corner.** About ten edges a REF_LO period, each resolved in 20 to 40
+  points at the TRTOL of 1 that XSPICE devices impose, cost about 2 CPU minutes a microsecond. Relaxing it
+  (xtrtol 2 and 7), slower source edges and a larger step limit were tried at fixed codes with `make lock-hold`.
+  Each moved f0_transient or the edge phases by more than the measurement's own spread (xtrtol = 7: f0 -0.53% at
+  ss_cold), so none was kept (doc/runs.md). The record now ends one update past the lock row's limit. Open.
+- **One window pair cannot resolve a tenth of the margins.** At fixed codes the LP phase moves by about 1 degree
+  from one window to the next and between runs that differ only by a 2% smaller step limit, which is about 2% of
+  q_transient. A comparison of settings, and any row on q_transient, needs the phases of several windows
+  averaged (lock_hold at tt and ss_cold). Open.
+

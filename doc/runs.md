@@ -60,24 +60,55 @@ With it, the BP loop at ss_cold crossed at 11.5 MHz at code 127 (20.5 MHz before
 The lower CMFB gain left a larger static common-mode error, which moved the passband gain and the lock codes, so
 the change was reverted. Its core_op, ota_phase, cmrr and CI figures are with its entry in doc/failures.md.
 
-## Lock transient run time
+## Lock transient run time (make lock-hold)
 
-The tune bench prints the CPU time of its lock transient as lock_cpu_min. Its run at tt before the CI run of
-this revision (`signoff sim signoff/rodqf.toml tune --corner tt`, run folder
-build/signoff/rodqf.sim.tune/spec/tune/tt/) locked 5.14 us into the record after 3 updates and took 16.3 CPU
-minutes, with the machine's load average at 8.8 to 10.2 on 8 cores. The limit of 10 CPU minutes is not met.
+The tune bench prints the CPU time of its lock transient as lock_cpu_min, and its tran.log now ends with
+ngspice's rusage. The limit is 10 CPU minutes a corner. The CI run of c84fde7 took 23.1 (tt), 39.0 (ss_cold,
+13 us without LOCK), 26.7 (ss_hot), 29.7 (ff_cold) and 28.1 (ff_hot). Run again at tt on 09c5dda beside other
+workers (`signoff sim signoff/rodqf.toml tune --corner tt`, load average 7 to 11 on 8 cores), it gave the same
+figures as CI (5 updates, FCODE 69 to 67, f0 +0.505%, Q 9.867) in 18.2 CPU minutes.
 
-With the bench starting in power-down (87c5c6c, one `signoff sim` run a corner, three to five of them at once
-beside two other workers, load average 4.7 to 5.3 on 8 cores) the lock transient took 17.4 CPU minutes at tt
-(LOCK 6.82 us into the record), 20.8 at ss_hot, 23.2 at ff_cold, 22.5 at ff_hot (each LOCK at 8.50 us) and 31.8
-at ss_cold, which ran the whole 13 us record without LOCK.
+Where the time goes was read from a 4.7 us record of the lock transient's deck with its code pins tied to the tt
+lock codes (66 and 64), which ngspice's rusage closed: 49,702 time points, 10,635 of them rejected, and 191,367
+Newton iterations (3.9 a point). Loading the devices took 61% of the analysis time, factoring 16% and solving 5%.
+Between edges the 0.5 ns step limit holds. While tuning, one REF_LO period carries about ten edges (the four
+reference buffers, both comparators and their buffers, the flip-flop), and each is resolved in 20 to 40 points of
+10 to 30 ps, about 350 points a period, or 12 points a nanosecond. Before the first window only REF_LO runs and the
+rate is 3.4 points a nanosecond. So the time follows the number of edges and the points each one takes, and a
+microsecond of tuning costs about 2 CPU minutes on a loaded machine. These figures come from scratch copies of the
+deck (the same deck that lock_hold writes, with rusage added), run once and not kept.
 
-The time goes into the number of timepoints, not the step limit. A 3.5 us record of the same deck (extracted
-core, the first cut's DACs and input network) took 25,250 accepted and 6,330 rejected timepoints and 120,844
-iterations, about 0.14 ns a point, set by the edges of the references, comparators, buffers and flip-flop. A
-1 ns step limit in place of 0.5 ns saved 3% of the CPU time, trtol = 15 left the timepoints unchanged, and gear
-integration took 26% more. The drawn core adds CPU time of its own, because its 216 devices are simulated one
-finger at a time where the schematic had multi-finger devices.
+With XSPICE devices present ngspice sets TRTOL to 1, so the points an edge takes are set by the local truncation
+error at a tolerance seven times tighter than usual. `option xtrtol` relaxes it. A relaxed setting was judged at
+fixed codes, as `make lock-hold` does it: the corner's AC lock codes are tied to the code pins while the
+controller runs its windows, the record runs to the end of the third update (4.8 us), and tune.py's analysis reads
+f0_transient and q_transient from the last A and B windows. A setting passes where both move by no more than a
+tenth of their rows' margins (0.05% and 0.15%) from the default. The second line repeats the default with the step
+limit 2% smaller, which shows how far the measurement moves on its own. Run folders
+build/runs/lock_hold/spec/lock_hold/CORNER/SETTING/, load average 5 to 7 on 8 cores.
+
+| Setting | tt f0_transient, Q | tt moves, f0 and Q | ss_cold f0_transient, Q | ss_cold moves, f0 and Q | CPU minutes, tt and ss_cold |
+|---|---|---|---|---|---|
+| default (TRTOL 1) | 39.956 MHz, 10.010 | | 39.892 MHz, 11.204 | | 10.06, 10.50 |
+| step limit 0.49 ns | 39.985 MHz, 10.286 | +0.073%, +2.76% | 39.884 MHz, 10.948 | -0.019%, -2.28% | 10.19, 9.75 |
+| xtrtol = 2 | 39.875 MHz, 10.240 | -0.203%, +2.30% | 39.842 MHz, 11.169 | -0.125%, -0.31% | 8.14, 7.50 |
+| xtrtol = 7 | 39.880 MHz, 10.495 | -0.189%, +4.85% | 39.679 MHz, 10.721 | -0.534%, -4.31% | 5.55, 6.17 |
+
+No setting passes, and the default itself does not pass against its own repeat. A step limit 2% smaller moves
+q_transient by 2.3 to 2.8% and f0_transient by up to 0.07%, so one A and B window pair cannot resolve a tenth of
+the margins. The same deck run on to 9 us at tt gave LP phases of -44.5 to -47.2 degrees over eight A windows
+(standard deviation 1.0 degree) and -135.7 to -137.4 degrees over seven B windows (0.6 degree), at fixed codes
+and with no trend, which is about 0.1% of f0 and 2% of Q from a single pair. Even so, both relaxed settings move
+f0_transient the same way at both corners by more than that spread: xtrtol = 7 by -0.19 and -0.53% (the second
+is more than the whole margin of f0_transient_vs_ac) with the f2 phase 1.5 to 2.4 degrees lower, and xtrtol = 2
+by -0.13 and -0.20% for a saving of only 20 to 30%. The lock bench therefore keeps ngspice's default. Two other
+attempts also left it unchanged: source edges of 400 ps in place of 100 ps (fewer breakpoints) gave 2% more time
+points and moved the f1 phase by 2.6 degrees, and earlier a 1 ns step limit saved 3%, trtol = 15 changed nothing
+and gear integration took 26% more.
+
+What the bench does save is the record past the row's limit. The record now ends one update after the eighth,
+9.87 us in (it was 13 us), because a loop that has not locked by then has already failed row lock. Every corner
+that locks stops at LOCK as before, and the held codes of a corner that locks are unchanged.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
