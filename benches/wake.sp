@@ -27,9 +27,10 @@ rifn if_n inn 100
 set num_threads=1
 
 * the corner's own lock codes, from 64 and 64
+option klu
 let fc = 64
 let qc = 64
-.include lock_search.inc
+.include wake_search.inc
 
 * wake at those codes; no record, and so no figure, without them
 if locked = 1
