@@ -72,10 +72,10 @@ set num_threads=1
 option klu
 
 * first run: the XP fundamental and the LP node's transfer after the fade-in
-* Only two fundamentals come from this run, so twice the slide's step limit is enough. The slide's own
-* step must stay at 95.1 ps, since PHASE flips 1.5 degrees later at twice that.
+* Both runs keep the 95.1 ps step limit. At twice that PHASE flips 1.5 degrees later at tt, and any change
+* to the numerics, even the solver, can move the flip by one cycle of the slide (0.3 degree).
 save v(xp) v(xn) v(lpp) v(lpn)
-tran 47.56p 0.595u 0 190.2p
+tran 47.56p 0.595u 0 95.1p
 linearize v(xp) v(xn) v(lpp) v(lpn)
 let omega = 2*pi*42.05e6
 let last = length(time) - 1
@@ -96,7 +96,6 @@ set source_shift = "$&source_shift"
 alterparam lp_amp = $source_amp
 alterparam lp_shift = $source_shift
 reset
-option klu
 save v(xp) v(xn) v(lpp) v(lpn) v(phase) v(xcmpmain.out3_p) v(xcmpmain.out3_n) v(xcmprep.out3_p) v(xcmprep.out3_n) v(rxp) v(rxn) v(xcmprep.gate_p) v(xcmprep.gate_n) i(vsense_cmp) i(vsense_in)
 tran 47.56p 1.77u 0 95.1p
 
