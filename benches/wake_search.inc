@@ -2,8 +2,9 @@
 * Needs fc and qc (start codes) and the code sources of codes.inc; leaves fc, qc and locked.
 * The code bits are set by alter, so a step reruns the operating point without reloading the netlist.
 * A loop jumps to short of the first flip that its last slope of cot(-phase) predicts, since cot(-phase)
-* is nearly linear in either code. A jump across a flip is undone and the search goes on one code at a
-* time, so every decision is the one lock_search.inc makes wherever the phases are monotonic in the codes.
+* is nearly linear in either code. A jump across a flip is undone, later jumps are held to half of it, and
+* the search goes on from one code past where it jumped, so every decision is the one lock_search.inc makes
+* wherever the phases are monotonic in the codes.
 * Vectors made before the first analysis live in the const plot and survive every analysis.
 let high = @vbench[dc]
 let last_loop = -1
@@ -29,6 +30,8 @@ let jump_a = 0
 let jump_b = 0
 let jump_loop = 0
 let jump_direction = 0
+let jump_stride = 0
+let stride_limit = 127
 while steps lt 160
 
   * code bits
@@ -71,6 +74,7 @@ while steps lt 160
       end
       let steps = jump_steps + 1
       let previous = 0
+      let stride_limit = floor(jump_stride/2)
       continue
     end
   end
@@ -146,6 +150,9 @@ while steps lt 160
         let stride = code
       end
     end
+    if stride gt stride_limit
+      let stride = stride_limit
+    end
     if stride lt 2
       let stride = 1
     end
@@ -158,6 +165,7 @@ while steps lt 160
     let jump_b = b
     let jump_loop = loop
     let jump_direction = direction
+    let jump_stride = stride
   end
 
   if loop = 0
