@@ -79,6 +79,72 @@ iterations, about 0.14 ns a point, set by the edges of the references, comparato
 integration took 26% more. The drawn core adds CPU time of its own, because its 216 devices are simulated one
 finger at a time where the schematic had multi-finger devices.
 
+## Phase and wake bench run time
+
+CI runs the phase bench 50 times (10 mismatch samples at each of the five corners) and the wake bench once a
+corner. Every run below is one `signoff sim` of the bench at one corner with `-j 1` (`--samples 0` for the phase
+bench's nominal run, which is one run like each sample), timed with /usr/bin/time as user plus system time. Other
+workers kept the load average at 3 to 12 on 8 cores, and the same run took up to 40% more CPU time at the higher
+load, so each before and after pair in the wake table ran at the same time. Run folders are under build/bs/, in
+f/pw_old_CORNER and f/pw_new_CORNER for the wake pairs and in r/ for the decks tried.
+
+In the phase bench, the first run (0.595 us) took 7,445 timepoints and the slide (1.77 us) 22,298, 933 of them
+rejected, with 81,398 iterations. Nearly every step sits at the 95.1 ps limit, and device evaluation is 70% of the
+analysis time. The deck has no XSPICE devices, so TRTOL stays at 7, and after its reset the slide runs on Sparse,
+not KLU. The first run is about a quarter of the CPU time and the slide the rest. In the wake bench, the
+transient took 12,837 timepoints at its 0.25 ns limit (10 rejected) and 36,169 iterations. The lock-code search
+before it moved one code an AC run from 64 and 64, and every AC run reloaded the netlist (2.3 s) and solved the
+operating point from scratch by gmin stepping (about 1,400 iterations). At ss_cold that was 67 AC runs, which
+took 388 s of the run's 501 s elapsed.
+
+The wake bench now searches with benches/wake_search.inc. It sets the code bits by alter instead of reloading the
+netlist, solves on KLU, and lets a loop jump to short of the flip that its last slope of cot(-phase) predicts,
+which is close to linear in either code (0.10 a code along FCODE and 0.01 along QCODE at ss_cold). A jump that
+crosses a flip is undone, so every decision is the one lock_search.inc makes, which the tune bench keeps. No
+jump had to be undone at any corner. The transient is unchanged, and its record is byte for byte the same at tt
+and ss_cold. tests/test_wake_search.py runs both searches on a behavioural biquad, the coarse DAC segment
+included, and requires the same codes from fewer AC runs.
+
+| Corner | AC runs, before and after | Codes (FCODE, QCODE) | wake_up, before and after | CPU s, before and after | Load |
+|---|---|---|---|---|---|
+| tt | 3, 3 | 66, 64 | 0.700, 0.700 us | 115, 126 | 6.3 to 7.9 |
+| ss_cold | 67, 18 | 108, 42 | 1.300, 1.300 us | 506, 194 | 4.3 to 6.4 |
+| ss_hot | 34, 15 | 82, 51 | 1.250, 1.250 us | 272, 192 | 5.8 to 8.0 |
+| ff_cold | 48, 16 | 37, 82 | 0.600, 0.600 us | 406, 205 | 4.3 to 6.4 |
+| ff_hot | 76, 19 | 34, 107 | 0.675, 0.675 us | 510, 196 | 4.3 to 6.0 |
+
+The five runs took 30.1 CPU minutes before and 15.2 after, against the wake bench's line of 10. The
+transient alone takes about 100 to 130 CPU seconds a corner at these loads and the search's 15 to 19 AC runs
+3 to 4 s each, mostly the operating point's gmin stepping, so the line is still missed. At tt the search was
+already 3 AC runs, and the two runs differ by no more than their spread under load.
+
+Nothing was kept for the phase bench, whose CPU time a run is unchanged (about 1.6 to 2 CPU minutes, against 0.8).
+The flip of PHASE depends on the slide's step: at tt it came at 4.32 degrees with a 190.2 ps limit, 2.82 with
+95.1 ps and 2.55 with 47.56 ps, so the figure carries about 0.3 degree of step error, one cycle of the slide.
+Near a cycle boundary even the solver's rounding moves the flip by a whole cycle, which is what the first run at a
+coarser step and KLU in the slide did at ss_cold.
+
+Settings tried and not kept, each in a nominal run at the bench's own corner and seed. The unchanged phase deck
+took 99 to 120 CPU seconds at tt (load 3 to 9) and 95 at ss_cold (load 7).
+
+| Setting | Corner | Figure, before and after | CPU s (load) |
+|---|---|---|---|
+| phase, 190.2 ps limit in both runs | tt | error 2.816, 4.316 deg | 74 (8.1) |
+| phase, device bypass and KLU in both runs | tt | error 2.816, 1.878 deg; replica duty 285, 100 ps | 81 (8.8) |
+| phase, first run at 190.2 ps | tt, ss_cold | error 2.816, 2.825 and 1.434, 1.169 deg | 113 (11.3), 98 (6.2) |
+| phase, KLU in the slide | tt, ss_cold | error 2.816, 2.816 and 1.434, 1.134 deg | 110 (7.1), 105 (6.6) |
+| phase, both of the last two | ss_cold | error 1.434, 1.169 deg | 81 against 95, at the same time |
+| phase, trtol 1 and 190.2 ps in both runs | tt | error 2.816, 2.512 deg | 143 (6.9) |
+| phase, slide at 47.56 ps (reference) | tt | error 2.816, 2.549 deg | 171 (6.6) |
+| phase, first run's XP window ending at 0.5 us (from its record) | tt | slide start 0.40 deg later | |
+| wake, 0.5 ns limit | tt, ss_cold | 0.700, 0.700 and 1.300, 1.225 us | 69 (11.2), 143 (11.3) |
+| wake, record ending at 3.0 or 2.8 us (from the record) | ss_cold | 1.300, 1.250 or 1.200 us | |
+| wake search, gminsteps 10, gminsteps 0, noopiter or itl1 1000 | tt | same codes; 6,332, 4,969, 3,664 or 6,667 OP iterations against 3,967 | 24, 24, 19, 24 against 15 (5.3 to 6.7) |
+
+At ss_cold the output envelope still creeps up by about 0.1 dB between 2.5 and 3.2 us, so the wake time there
+follows the record's length and the step's accuracy. The XP fundamental is still settling at 0.5 us, so the first
+run of the phase bench cannot end earlier either.
+
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
 DRC is clean in Magic and KLayout, LVS matches (216 devices and 14 ports), and the extraction holds 1534 fF of
