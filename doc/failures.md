@@ -302,10 +302,10 @@ named, while designing, unless an entry names the CI run.
 
 - **Phase bench over its CPU line.** A nominal phase run takes 99 to 120 CPU seconds at tt under load, against
   the 48 that 50 runs in 40 CPU minutes allow, and the slide's 22,298 timepoints sit at its 95.1 ps step limit.
-  Twice that limit moved the flip of PHASE 1.5 degrees at tt, device bypass moved it 0.94 degrees, and the first
-  run at a coarser step or KLU in the slide each moved it one slide cycle (0.3 degree) at ss_cold, so none was
-  kept (nominal phase runs at tt and ss_cold, listed under Phase and wake bench run time in Block runs outside
-  CI). Open.
+  Twice that limit moved the flip of PHASE 1.5 degrees at tt and device bypass moved it 0.94 degrees. The first
+  run at a coarser step and KLU in the slide each moved it one slide cycle (0.3 degree) at ss_cold, and together
+  they moved three ss_cold samples by up to 0.46 degree. None was kept (phase runs at tt and ss_cold, listed
+  under Phase and wake bench run time in Block runs outside CI). Open.
 - **Wake time at ss_cold follows the record and the step.** The envelope still creeps up by about 0.1 dB after
   2.5 us there, so ending the record at 3.0 us gave 1.25 us instead of 1.30, and a 0.5 ns step gave 1.225 us
   (signoff sim of the wake deck with the 0.5 ns limit at ss_cold). The transient keeps its 3.2 us and 0.25 ns,

@@ -122,7 +122,9 @@ Nothing was kept for the phase bench, whose CPU time a run is unchanged (about 1
 The flip of PHASE depends on the slide's step: at tt it came at 4.32 degrees with a 190.2 ps limit, 2.82 with
 95.1 ps and 2.55 with 47.56 ps, so the figure carries about 0.3 degree of step error, one cycle of the slide.
 Near a cycle boundary even the solver's rounding moves the flip by a whole cycle, which is what the first run at a
-coarser step and KLU in the slide did at ss_cold.
+coarser step and KLU in the slide did at ss_cold. With mismatch the two together moved three ss_cold samples by
+-0.46, +0.18 and +0.38 degree for 14% less CPU time, so the bench's figure is not held to a tenth of a degree
+against any change of its numerics.
 
 Settings tried and not kept, each in a nominal run at the bench's own corner and seed. The unchanged phase deck
 took 99 to 120 CPU seconds at tt (load 3 to 9) and 95 at ss_cold (load 7).
@@ -134,6 +136,8 @@ took 99 to 120 CPU seconds at tt (load 3 to 9) and 95 at ss_cold (load 7).
 | phase, first run at 190.2 ps | tt, ss_cold | error 2.816, 2.825 and 1.434, 1.169 deg | 113 (11.3), 98 (6.2) |
 | phase, KLU in the slide | tt, ss_cold | error 2.816, 2.816 and 1.434, 1.134 deg | 110 (7.1), 105 (6.6) |
 | phase, both of the last two | ss_cold | error 1.434, 1.169 deg | 81 against 95, at the same time |
+| the same, samples 1 to 3 | tt | error 2.266, 2.261; 1.102, 1.415; 3.172, 3.174 deg | 310 against 323 (5 to 7) |
+| the same, samples 1 to 3 | ss_cold | error -3.130, -3.588; 3.085, 3.269; 4.130, 4.507 deg | 288 against 336 (4 to 5) |
 | phase, trtol 1 and 190.2 ps in both runs | tt | error 2.816, 2.512 deg | 143 (6.9) |
 | phase, slide at 47.56 ps (reference) | tt | error 2.816, 2.549 deg | 171 (6.6) |
 | phase, first run's XP window ending at 0.5 us (from its record) | tt | slide start 0.40 deg later | |
