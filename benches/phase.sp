@@ -72,6 +72,8 @@ set num_threads=1
 option klu
 
 * first run: the XP fundamental and the LP node's transfer after the fade-in
+* Both runs keep the 95.1 ps step limit. At twice that PHASE flips 1.5 degrees later at tt, and any change
+* to the numerics, even the solver, can move the flip by one cycle of the slide (0.3 degree).
 save v(xp) v(xn) v(lpp) v(lpn)
 tran 47.56p 0.595u 0 95.1p
 linearize v(xp) v(xn) v(lpp) v(lpn)
