@@ -1,4 +1,5 @@
-* Lock-code search by AC: LP against XP at both band edges, Table I applied as the controller does.
+* Lock-code search by AC: LP against XP at both band edges, Table I applied as the controller does, one
+* code a step. The benches use code_search.inc, which tests/test_code_search.py holds to this walk.
 * Needs fc and qc (start codes) and the deck's parameters fcode and qcode; leaves fc, qc and locked.
 * Vectors made before the first analysis live in the const plot and survive every reset.
 let last_loop = -1

@@ -24,6 +24,11 @@ rifn if_n inn 100
 set num_threads=1
 * @SETTINGS@
 
+* the search and the sweeps set the code bits by alter, without reloading the netlist
+if mode = 0
+  option klu
+end
+
 * vectors made before the first analysis live in the const plot and survive every reset
 let codes = vector(5)
 let point = 0
@@ -31,7 +36,7 @@ let code = 0
 if mode = 0
   let fc = fcode_start
   let qc = qcode_start
-.include lock_search.inc
+.include code_search.inc
 
   * f0 around the lock code and at both ends of the range, never outside 0 to 127
   let fk = fc
@@ -49,9 +54,13 @@ if mode = 0
   let point = 0
   while point lt 5
     let code = codes[point]
-    alterparam fcode = $&code
-    alterparam qcode = $&qc
-    reset
+    foreach bit 0 1 2 3 4 5 6
+      let weight = 2^$bit
+      let level = high*(floor(code/weight) - 2*floor(code/(2*weight)))
+      alter vf$bit dc = $&level
+      let level = high*(floor(qc/weight) - 2*floor(qc/(2*weight)))
+      alter vq$bit dc = $&level
+    end
     ac dec 400 10e6 160e6
     let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
     set codename = "$&code"

@@ -30,7 +30,7 @@ set num_threads=1
 option klu
 let fc = 64
 let qc = 64
-.include wake_search.inc
+.include code_search.inc
 
 * wake at those codes; no record, and so no figure, without them
 if locked = 1

@@ -50,7 +50,7 @@ def main():
     corner = tune.environment("SIGNOFF_CORNER")
     vdd = float(tune.environment("SIGNOFF_VDD"))
     vdd_digital = float(tune.environment("SIGNOFF_VDD_DIGITAL"))
-    for name in ("fixture.sp", "codes.inc", "lock_search.inc"):
+    for name in ("fixture.sp", "codes.inc", "code_search.inc"):
         (folder / name).write_text((tune.ROOT / "benches" / name).read_text())
 
     fcode, qcode, _, _, _ = tune.search(folder, corner)

@@ -217,7 +217,7 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     vdd = float(environment("SIGNOFF_VDD"))
     vdd_digital = float(environment("SIGNOFF_VDD_DIGITAL"))
-    for name in ("fixture.sp", "codes.inc", "lock_search.inc"):
+    for name in ("fixture.sp", "codes.inc", "code_search.inc"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
 
     # which netlist the core rows come from, printed beside them

@@ -1,4 +1,4 @@
-* Lock-code search by AC for the wake bench, reaching the codes of lock_search.inc in fewer runs.
+* Lock-code search by AC, reaching the codes of lock_search.inc in fewer runs.
 * Needs fc and qc (start codes) and the code sources of codes.inc; leaves fc, qc and locked.
 * The code bits are set by alter, so a step reruns the operating point without reloading the netlist.
 * A loop jumps to short of the first flip that its last slope of cot(-phase) predicts, since cot(-phase)

@@ -1,4 +1,4 @@
-"""The wake bench's lock-code search against lock_search.inc on a behavioural biquad."""
+"""The lock-code search of code_search.inc against the step-by-step walk of lock_search.inc on a behavioural biquad."""
 
 import os
 import re
@@ -16,7 +16,7 @@ def search(tmp_path, include, centre, qcentre):
     folder = tmp_path / include.replace(".", "_")
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    for name in ("codes.inc", "lock_search.inc", "wake_search.inc"):
+    for name in ("codes.inc", "lock_search.inc", "code_search.inc"):
         shutil.copy(ROOT / "benches" / name, folder)
     deck = (ROOT / "tests/cases/search_biquad.sp").read_text()
     deck = deck.replace("QCENTRE", str(qcentre)).replace("CENTRE", str(centre)).replace("SEARCH", include)
@@ -36,7 +36,7 @@ def search(tmp_path, include, centre, qcentre):
                                              (140, 64)])
 def test_same_codes_in_fewer_runs(tmp_path, centre, qcentre):
     step_by_step, steps, _ = search(tmp_path, "lock_search.inc", centre, qcentre)
-    strided, strided_steps, undone = search(tmp_path, "wake_search.inc", centre, qcentre)
+    strided, strided_steps, undone = search(tmp_path, "code_search.inc", centre, qcentre)
     assert strided == step_by_step
     assert strided_steps < steps
     if (centre, qcentre) == (100, 30):
@@ -44,5 +44,5 @@ def test_same_codes_in_fewer_runs(tmp_path, centre, qcentre):
 
 
 def test_locks_on_the_known_codes(tmp_path):
-    codes, _, _ = search(tmp_path, "wake_search.inc", 70, 30)
+    codes, _, _ = search(tmp_path, "code_search.inc", 70, 30)
     assert codes == (1, 88, 51)
