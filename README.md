@@ -114,6 +114,7 @@ The project needs these tools:
 | sky130A PDK under $PDK_ROOT | models, cells, Magic and KLayout set-up | the PDK as installed on the design machine (/opt/pdk) |
 | Magic 8.3, netgen 1.5, KLayout 0.30 | drawing the core, DRC, LVS and extraction | built from source, or `apt-get install netgen-lvs klayout` for the last two |
 | GNU make, Python 3 with numpy and pytest | runs and tests | `apt-get install make`, `python3 -m pip install numpy pytest` |
+| GNU time | CPU time of each sign-off configuration in CI | `apt-get install time` |
 
 Run the main job, the lock bench at the typical corner:
 
