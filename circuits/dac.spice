@@ -385,6 +385,9 @@ xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=28 nsink
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * L=0.35 on the PMOS clamp, because at L=0.15 it leaks 30 nA at ff_hot
 xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PCAS to VDDA as well: a floating PCAS sank to about 1 V, and the array's leakage then ran through
+* the cascodes and XBD (9.6 uA at ff_hot)
+xkc pcas pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * estimated wire loads
 cwra ra vss 30f
@@ -469,6 +472,7 @@ xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=3 mdd=12 ldd=0.5 mo=12 nsink
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xks ishd pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkc pcas pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 cwra ra vss 20f
 cwrb rb vss 10f
