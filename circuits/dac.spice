@@ -165,8 +165,8 @@ xsv6 div sel6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20
 xsv7 div nt6 dseg7 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * divider of the active segment, 8:4:2:1 plus one unit always dumped: sixteenths d of the segment.
 * Its devices have their gates at PCAS when on and at VDDA when off, so DIV sits near where the
-* cascodes hold the unit drains. They are W=4 L=2: at W=1 DIV sat about 90 mV above the cascoded
-* unit drains at ss_cold, and the step into every segment grew.
+* cascodes hold the unit drains. They are W=4 L=2: at W=1 L=2 DIV sat about 90 mV above the cascoded
+* unit drains at ss_cold, and at L=1 the steps at the segment boundaries fell to 0.45%.
 xlo0 pb0 go0 pcas vdda vss rodqf_dac_lsinv
 xld0 nb0 gd0 pcas vdda vss rodqf_dac_lsinv
 xlo1 pb1 go1 pcas vdda vss rodqf_dac_lsinv
