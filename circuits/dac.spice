@@ -377,9 +377,10 @@ xbd bd vt ra vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.5
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* MO four times the LVT design's: standard-threshold MO needs about 1.2 V of VSG at ss_cold, which left
-* YB within 60 mV of RB and cascode B in triode (RA and RB 10 to 17 mV apart)
-xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=28 nsink=16 ccw=55 rzl=3
+* MO twice the LVT design's: standard-threshold MO needs about 1.2 V of VSG at ss_cold, which left YB
+* within 60 mV of RB and cascode B in triode (RA and RB 10 to 17 mV apart). Four times the width cost the
+* margin at ff_cold and code 0 (57.6 degrees), so MO is doubled and CC grows from 55 to 68 um a side.
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=14 nsink=16 ccw=68 rzl=3
 
 * power-down clamps
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -466,7 +467,7 @@ xbd bd vt ra vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.5
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* MO four times the LVT design's, as in the F DAC
+* MO four times the LVT design's, for YB's headroom as in the F DAC
 xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=3 mdd=12 ldd=0.5 mo=12 nsink=8 ccw=28 rzl=6
 
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
