@@ -73,6 +73,13 @@ doc/runs.md.
 - **Power-down current through the start-up device.** With PCAS left floating in power-down it sank to about
   1 V, the cascodes passed the array's leakage into RA, and XBD, whose gate is at 0 V in power-down, took it to
   ground: 9.6 uA at ff_hot (standby). Fix: PCAS clamped to VDDA in power-down, 0.105 uA.
+- **F servo margin at ff_cold with MO four times wider.** MO at 28 units left 57.6 degrees at code 0 and ff_cold
+  against 85.4 with the LVT design (loops), and 14 units left 75.3. Fix: 14 units with CC from 55 to 68 um a
+  side, 88.3 degrees there. The larger CC slows VF after PD release (dac_wake up to 1.41 us at ss_cold), and the
+  wake bench still gives 1.25 us at ss_cold and 1.125 us at ss_hot.
+- **Q servo margin at ss_cold.** With MO four times wider the Q servo keeps 87.9 and 83.0 degrees at codes 0 and
+  127 at ss_cold against 88.5 and 86.0 with the LVT design (loops), the one margin that fell. A larger CC, as in
+  the F servo, has not been tried yet. Open.
 
 ## Comparator and input network
 
