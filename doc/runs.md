@@ -50,9 +50,9 @@ FCODE sweep: f0 of the macro in normal mode at every FCODE, QCODE 64 (fcode_swee
 | ss_hot | LVT | 23.42 MHz | 42.34 MHz | 0.486% | 0.000% | 1.57% | 83 |
 | ss_hot | pfet_01v8 | 23.35 MHz | 42.42 MHz | 0.490% | -0.001% | 1.54% | 83 |
 | ff_cold | LVT | 30.40 MHz | 62.20 MHz | 0.484% | 0.400% | 1.39% | 36 |
-| ff_cold | pfet_01v8 | not run | not run | not run | not run | not run | not run |
+| ff_cold | pfet_01v8 | 30.12 MHz | 62.07 MHz | 0.442% | 0.396% | 1.35% | 38 |
 | ff_hot | LVT | 29.64 MHz | 66.94 MHz | 0.540% | 0.206% | 1.52% | 33 |
-| ff_hot | pfet_01v8 | not run | not run | not run | not run | not run | not run |
+| ff_hot | pfet_01v8 | 27.83 MHz | 65.58 MHz | 0.523% | 0.475% | 1.60% | 43 |
 
 QCODE sweep: Q at every QCODE at the corner's FCODE nearest 40 MHz (qcode_sweep).
 
@@ -63,11 +63,11 @@ QCODE sweep: Q at every QCODE at the corner's FCODE nearest 40 MHz (qcode_sweep)
 | ss_cold | LVT | 107 | 7.53 | 19.51 | 0.000 to 1.146% | 41 |
 | ss_cold | pfet_01v8 | 107 | 7.53 | 19.49 | 0.000 to 1.135% | 41 |
 | ss_hot | LVT | 83 | 8.33 | 17.75 | 0.001 to 0.980% | 48 |
-| ss_hot | pfet_01v8 | not run | not run | not run | not run | not run |
+| ss_hot | pfet_01v8 | 83 | 8.30 | 17.78 | 0.000 to 1.140% | 48 |
 | ff_cold | LVT | 36 | 5.81 | 12.06 | 0.383 to 0.814% | 85 |
-| ff_cold | pfet_01v8 | not run | not run | not run | not run | not run |
+| ff_cold | pfet_01v8 | 38 | 5.82 | 12.09 | 0.385 to 0.816% | 85 |
 | ff_hot | LVT | 33 | 5.07 | 10.73 | -0.424 to 0.909% | 108 |
-| ff_hot | pfet_01v8 | not run | not run | not run | not run | not run |
+| ff_hot | pfet_01v8 | 43 | 5.29 | 11.59 | 0.387 to 0.904% | 93 |
 
 Servo phase margins in degrees at codes 0 and 127 (loops).
 
@@ -89,15 +89,15 @@ DAC wake-up and currents, worst of codes 0, 64 and 127 (dac_wake): time after PD
 | Corner | DACs | VF settles | VQ settles | supply current, code 64 | power-down current |
 |---|---|---|---|---|---|
 | tt | LVT | 0.37 us | 0.31 us | 454.1 uA | 1.50 nA |
-| tt | pfet_01v8 | 0.57 us | 0.60 us | 451.6 uA | 0.70 nA |
+| tt | pfet_01v8 | 0.87 us | 0.62 us | 451.6 uA | 0.66 nA |
 | ss_cold | LVT | 0.94 us | 0.32 us | 324.5 uA | 1.11 nA |
-| ss_cold | pfet_01v8 | 1.00 us | 0.71 us | 323.0 uA | 0.63 nA |
+| ss_cold | pfet_01v8 | 1.41 us | 0.72 us | 323.0 uA | 0.60 nA |
 | ss_hot | LVT | 0.56 us | 0.55 us | 410.2 uA | 2.84 nA |
-| ss_hot | pfet_01v8 | 0.66 us | 0.89 us | 408.0 uA | 1.30 nA |
+| ss_hot | pfet_01v8 | 1.08 us | 0.90 us | 407.9 uA | 1.21 nA |
 | ff_cold | LVT | 0.22 us | 0.28 us | 507.0 uA | 1.45 nA |
-| ff_cold | pfet_01v8 | 0.53 us | 0.52 us | 504.0 uA | 0.74 nA |
+| ff_cold | pfet_01v8 | 0.61 us | 0.64 us | 503.9 uA | 0.70 nA |
 | ff_hot | LVT | 0.33 us | 0.30 us | 606.0 uA | 40.28 nA |
-| ff_hot | pfet_01v8 | 0.81 us | 0.59 us | 587.8 uA | 1.94 nA |
+| ff_hot | pfet_01v8 | 0.87 us | 0.55 us | 587.6 uA | 1.86 nA |
 
 The wake and standby benches of the sign-off, on the whole macro with the extracted core:
 
@@ -107,32 +107,43 @@ The wake and standby benches of the sign-off, on the whole macro with the extrac
 | wake_up, ss_hot | at most 2 us | 1.250 us | 1.125 us |
 | pd_current, ff_hot | at most 2 uA | 0.12 uA | 0.105 uA |
 
-The FCODE steps over the middle 96 codes are smaller than before at every corner but ss_hot, where the largest
-step is 0.490% against 0.486%. The LVT divider sat above the cascoded unit drains, so each segment boundary took
-the largest step (0.508% at code 112 at tt) and at ff_hot the boundary steps fell to 0.21 to 0.31%. Now the
-first step into each segment is the largest (code 81 at ss_hot), and the boundary steps sit a little under
-their neighbours (0.44 to 0.47% at tt).
-The range at tt is 25.73 to 56.66 MHz against 28 and 52 MHz. The top codes at ss_hot still saturate the servo, as
-before (the smallest step there is 0).
+The FCODE steps over the middle 96 codes are smaller than before at every corner but ss_hot, where the largest step
+is 0.490% against 0.486%. The LVT divider sat above the cascoded unit drains, so each segment boundary took the
+largest step (0.508% at code 112 at tt) and at ff_hot the boundary steps fell to 0.21 to 0.31%. Now the first step
+into each segment is the largest at tt and ss_hot (code 81 there), and the boundary steps sit a little under their
+neighbours (0.44 to 0.47% at tt). At ff_hot the steps grow smoothly with the code, to 0.523% at code 112. The range
+at tt is 25.73 to 56.66 MHz against 28 and 52 MHz. The top codes at ss_hot still saturate the servo, as before (the
+smallest step there is 0). The outer steps are as before or smaller except at ff_hot, where code 1 steps 1.60%
+against 1.52%. There the servo now holds VF 12.5 mV lower at code 0 (dac_wake), so f0 at code 0 fell from 29.64 to
+27.83 MHz and the FCODE nearest 40 MHz rose from 33 to 43. The likely cause is the LVT segment switches, whose
+leakage at ff_hot fed current from the open segments into the output, which would also explain the LVT design's low
+boundary steps there.
 
-QSUMMARY
+The largest QCODE step grew at tt (1.001% at code 15 against 0.971%) and at ss_hot, where the Q servo now leaves
+its rail at code 31 in one step of 1.14% (the LVT servo left it over five codes) and the other steps reach 1.007%
+against 0.980%. At ss_cold it is 1.135% against 1.146%. At ss_cold and ss_hot both designs hold VQ at its rail
+below QCODE 15 and 31, where Q does not move, far from the Q lock codes (41 and 48). At ff_cold the steps are 0.385
+to 0.816% against 0.383 to 0.814%. At ff_hot the Q DAC is now monotonic (0.387 to 0.904% against -0.424 to 0.909%,
+where the LVT design stepped back at the segment boundaries from code 64 on), and the QCODE nearest Q = 10 moved
+from 108 to 93 with the FCODE (43 against 33).
 
-Every servo margin is as large as before or larger, except the Q servo at ss_cold, which has 87.9 and 83.0
-degrees at codes 0 and 127 against 88.5 and 86.0, because its MO is four times wider for YB's headroom. The F
-servo at code 127 at ss_hot still has no loop gain (VF at the rail), the open item of the loop row. The loop
-gains rose at every corner, by up to 36 dB at ff_hot, since cascode B now stays saturated.
+Every servo margin is as large as before or larger, except the Q servo at ss_cold, which has 87.9 and 83.0 degrees
+at codes 0 and 127 against 88.5 and 86.0, because its MO is four times wider for YB's headroom. The F servo at code
+127 at ss_hot still has no loop gain (VF at the rail), the open item of the loop row. The loop gains rose at every
+corner, by up to 36 dB at ff_hot, since cascode B now stays saturated.
 
-The DACs settle later after PD release (dac_wake, up to DACWAKE against 0.94 us), because PCAS now starts from
-VDDA in power-down and is pulled down by 1.7 uA into cascodes four times wider. The wake bench still meets its
-2 us at ss_cold and ss_hot. Both DACs together draw 451.6 uA at code 64 at tt against 454.1 uA, and their
-power-down current falls at every corner (1.9 against 40 nA at ff_hot, where the LVT switches leaked).
+The DACs settle later after PD release (dac_wake, up to 1.41 us against 0.94 us, both at ss_cold), because PCAS now
+starts from VDDA in power-down and is pulled down by 1.7 uA into cascodes four times wider, and the F servo's CC is
+larger. The wake bench still meets its 2 us at ss_cold and ss_hot. Both DACs together draw 451.6 uA at code 64 at
+tt against 454.1 uA, and their power-down current falls at every corner (1.9 against 40 nA at ff_hot, where the LVT
+switches leaked).
 
 fcode_sweep at tt, ss_cold and ss_hot and qcode_sweep at tt and ss_cold ran before the last two changes to the
 DACs, with the F servo's MO at 28 units and CC at 55 um, and at tt also without the power-down clamp on PCAS. The
 clamp is off while the DAC runs, and the servo change moved VF by 0.6 mV at most (loops at ss_cold, codes 0 and
-127), so these sweeps stand for the committed design. Every other figure above is of the committed design. The crossings,
-servo_mismatch and dac_sweep runs and the tune bench were not run on the new DACs. A working copy with the
-committed divider gave F DAC current steps of 0.48 to 0.52% over the middle 96 codes at tt, ss_cold and ff_hot
+127), so these sweeps stand for the committed design. Every other figure above is of the committed design. The
+crossings, servo_mismatch and dac_sweep runs and the tune bench were not run on the new DACs. A working copy with
+the committed divider gave F DAC current steps of 0.48 to 0.52% over the middle 96 codes at tt, ss_cold and ff_hot
 (dac_sweep), against 0.49 to 0.55% for the LVT design at tt, ss_cold and ss_hot.
 
 ## Crossings (make crossings)
