@@ -5,6 +5,8 @@ The plan was reviewed twice by reading and hand calculation before any circuit w
 each failing case that held, its severity, what was done about it, and the test or run that covers it now.
 Cases R1 to R13 come from the first round, S1 to S3 from the second. T1 to T14 come from a third round, which
 read the first cut's circuits, benches and CI run as a design review, and then the plan as revised for them.
+U1 to U8 come from a fourth round, which read the revision with the corners, mismatch and the drawn core in the
+same way. Where a U case is still open, its fix column says so.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +187,56 @@ read the first cut's circuits, benches and CI run as a design review, and then t
      - moderate
      - The charging current is switched with SEL, 11 units at f2 against 9 at f1.
      - tune bench prints lp_f1_mv and lp_f2_mv; make input-amplitude
+
+   * - U1
+     - The replica's chord gm does not follow the core slices' gm over temperature, so the AC lock codes span
+       74 codes (34 at ff_hot to 108 at ss_cold) against the 27 that the supply and MIM spread allow.
+     - serious
+     - Open. A block run is to split the spread into its terms before the fine segment is re-centred.
+     - tune bench's search_fcode at every corner; make crossings
+   * - U2
+     - The tuning-mode Q sits 2 to 7% above the AC Q, so the Q loop settles off the AC lock code and ss_cold
+       takes 13 updates.
+     - serious
+     - Open. One A and B window pair also reads q_transient only to about 2%, so a row on it needs the phases of
+       several windows averaged.
+     - make lock-hold; row lock
+   * - U3
+     - CI took 265 CPU minutes, more than a 2-core machine can finish within CI's two hours.
+     - serious
+     - CI prints its CPU time for each configuration. The lock record ends one update past the lock row's
+       limit, and the tune and wake benches search the lock codes by alter with strides. Every relaxed
+       time-step setting tried moved the transient figures, so the lock transient and the phase bench stay over
+       their CPU lines.
+     - .ci/run's CPU lines; lock_cpu_min; make lock-hold
+   * - U4
+     - The DACs used pfet_01v8_lvt, which is not one of the specification's devices.
+     - serious
+     - Every PMOS is pfet_01v8. The cascodes are four times wider, with their gate from a diode over a
+       res_high_po drop.
+     - tests/test_devices.py; make fcode-sweep, qcode-sweep, dac-loops, dac-wake
+   * - U5
+     - The replica network's XP duty varies 140 to 181 ps rms over mismatch at the slow corners.
+     - serious
+     - Open.
+     - row phase_error
+   * - U6
+     - 30 dB of rejection at mean less 3 sigma needs the CM-to-DM mismatch at about 0.21% rms, against about 3%.
+     - serious
+     - Open.
+     - rows cm_rejection and cm_rejection_core
+   * - U7
+     - Tuning takes 4.40 mW of 4.5, which leaves nothing for the slice that would hold FCODE 127 at ss_hot.
+     - moderate
+     - Open.
+     - row loop_stability; tune bench's power_mw
+   * - U8
+     - The supply-ramp start-up was timed from the end of the ramp and clamped to 0, so five of its figures
+       read 0 us.
+     - moderate
+     - Timed from VDDA reaching 1.71 V and printed unclamped. At the 1.71 V corners the bias is in its band
+       0.48 us before that, which the row's lower limit of 0 reads as a miss, so the row is listed.
+     - row bias_startup
 
 Changes from the plan
 ---------------------
