@@ -119,7 +119,7 @@ xn y a vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.4
 * Current array: base plus eight segments of PMOS units W=0.5 L=0.5 on gate PG, steered by the decoder.
 * Code 16 s + d gives base + segments 0..s-1 + d/16 of segment s, monotonic by construction. Each step
 * inside segment s is useg(s)/16 units, so a segment of ratio r has steps from (r-1)/16 down to
-* (r-1)/16/r. Every group has a cascode on PCAS at the same current density, so all unit drains sit
+* (r-1)/16/r. Every group has an LVT cascode on PCAS at the same current density, so all unit drains sit
 * at one voltage whether the group is divided, fully on or at the diode. PC is low when the DAC runs.
 .subckt rodqf_dac_array pg pcas pc out vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3
 + ubase=400 useg0=108 useg1=40 useg2=43 useg3=47 useg4=50 useg5=54 useg6=59 useg7=63
@@ -132,29 +132,26 @@ xpseg4 dseg4 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg4} mult={us
 xpseg5 dseg5 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg5} mult={useg5} as=0.145 ad=0.145 ps=1.58 pd=1.58
 xpseg6 dseg6 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg6} mult={useg6} as=0.145 ad=0.145 ps=1.58 pd=1.58
 xpseg7 dseg7 pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={useg7} mult={useg7} as=0.145 ad=0.145 ps=1.58 pd=1.58
-* cascodes on PCAS, W/L of 0.4 a unit. Standard-threshold cascodes need about 1.3 V of VSG at ss_cold,
-* and at the 0.1 of the LVT design the unit drains came within 0.3 V of VDDA there.
-xcbase out pcas dbase vdda sky130_fd_pr__pfet_01v8 w={ubase*0.2} l=0.5 as={ubase*0.058} ad={ubase*0.058} ps={ubase*0.4+0.58} pd={ubase*0.4+0.58}
-xcseg0 out pcas fseg0 vdda sky130_fd_pr__pfet_01v8 w={max(useg0*0.2,0.42)} l=0.5 as={useg0*0.058} ad={useg0*0.058} ps={useg0*0.4+0.58} pd={useg0*0.4+0.58}
-xcseg1 out pcas fseg1 vdda sky130_fd_pr__pfet_01v8 w={max(useg1*0.2,0.42)} l=0.5 as={useg1*0.058} ad={useg1*0.058} ps={useg1*0.4+0.58} pd={useg1*0.4+0.58}
-xcseg2 out pcas fseg2 vdda sky130_fd_pr__pfet_01v8 w={max(useg2*0.2,0.42)} l=0.5 as={useg2*0.058} ad={useg2*0.058} ps={useg2*0.4+0.58} pd={useg2*0.4+0.58}
-xcseg3 out pcas fseg3 vdda sky130_fd_pr__pfet_01v8 w={max(useg3*0.2,0.42)} l=0.5 as={useg3*0.058} ad={useg3*0.058} ps={useg3*0.4+0.58} pd={useg3*0.4+0.58}
-xcseg4 out pcas fseg4 vdda sky130_fd_pr__pfet_01v8 w={max(useg4*0.2,0.42)} l=0.5 as={useg4*0.058} ad={useg4*0.058} ps={useg4*0.4+0.58} pd={useg4*0.4+0.58}
-xcseg5 out pcas fseg5 vdda sky130_fd_pr__pfet_01v8 w={max(useg5*0.2,0.42)} l=0.5 as={useg5*0.058} ad={useg5*0.058} ps={useg5*0.4+0.58} pd={useg5*0.4+0.58}
-xcseg6 out pcas fseg6 vdda sky130_fd_pr__pfet_01v8 w={max(useg6*0.2,0.42)} l=0.5 as={useg6*0.058} ad={useg6*0.058} ps={useg6*0.4+0.58} pd={useg6*0.4+0.58}
-* segments below s to the output through XSO and their cascodes; segment s straight from its units to
-* the divider, whose devices cascode it; segments above s left open (no current). XSO sits between the
-* units and the cascode, where its gate at 0 V sees about 1.2 V of VSG. Behind the cascode, at the output
-* (0.4 to 0.8 V), a standard-threshold switch would need more than the cascode leaves. XSO is XSV's size,
-* so a segment's units see the same drop whether it is divided or fully on. Segment 7 is never below s
-* and has neither. LVT switches to the divider leaked several uA from the open segments at ff_hot.
-xso0 fseg0 nt0 dseg0 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso1 fseg1 nt1 dseg1 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso2 fseg2 nt2 dseg2 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso3 fseg3 nb6 dseg3 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso4 fseg4 nt4 dseg4 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso5 fseg5 nt5 dseg5 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xso6 fseg6 nt6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* cascodes on PCAS, W/L of 0.1 a unit: the unit drains sit at VDDA - 0.5 V in every state
+xcbase out pcas dbase vdda sky130_fd_pr__pfet_01v8_lvt w={ubase*0.05} l=0.5 as={ubase*0.0145} ad={ubase*0.0145} ps={ubase*0.1+0.58} pd={ubase*0.1+0.58}
+xcseg0 eseg0 pcas dseg0 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg0*0.05,0.42)} l=0.5 as={useg0*0.0145} ad={useg0*0.0145} ps={useg0*0.1+0.58} pd={useg0*0.1+0.58}
+xcseg1 eseg1 pcas dseg1 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg1*0.05,0.42)} l=0.5 as={useg1*0.0145} ad={useg1*0.0145} ps={useg1*0.1+0.58} pd={useg1*0.1+0.58}
+xcseg2 eseg2 pcas dseg2 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg2*0.05,0.42)} l=0.5 as={useg2*0.0145} ad={useg2*0.0145} ps={useg2*0.1+0.58} pd={useg2*0.1+0.58}
+xcseg3 eseg3 pcas dseg3 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg3*0.05,0.42)} l=0.5 as={useg3*0.0145} ad={useg3*0.0145} ps={useg3*0.1+0.58} pd={useg3*0.1+0.58}
+xcseg4 eseg4 pcas dseg4 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg4*0.05,0.42)} l=0.5 as={useg4*0.0145} ad={useg4*0.0145} ps={useg4*0.1+0.58} pd={useg4*0.1+0.58}
+xcseg5 eseg5 pcas dseg5 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg5*0.05,0.42)} l=0.5 as={useg5*0.0145} ad={useg5*0.0145} ps={useg5*0.1+0.58} pd={useg5*0.1+0.58}
+xcseg6 eseg6 pcas dseg6 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg6*0.05,0.42)} l=0.5 as={useg6*0.0145} ad={useg6*0.0145} ps={useg6*0.1+0.58} pd={useg6*0.1+0.58}
+xcseg7 eseg7 pcas dseg7 vdda sky130_fd_pr__pfet_01v8_lvt w={max(useg7*0.05,0.42)} l=0.5 as={useg7*0.0145} ad={useg7*0.0145} ps={useg7*0.1+0.58} pd={useg7*0.1+0.58}
+* segments below s to the output through their cascodes; segment s straight from its units to the
+* divider, whose devices cascode it; segments above s left open (no current). The switches to the
+* divider are standard-threshold: as LVT devices they leaked several uA from the open segments at ff_hot.
+xso0 out nt0 eseg0 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso1 out nt1 eseg1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso2 out nt2 eseg2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso3 out nb6 eseg3 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso4 out nt4 eseg4 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso5 out nt5 eseg5 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xso6 out nt6 eseg6 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsv0 div t0 dseg0 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsv1 div sel1 dseg1 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsv2 div sel2 dseg2 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -164,9 +161,8 @@ xsv5 div sel5 dseg5 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20
 xsv6 div sel6 dseg6 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsv7 div nt6 dseg7 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * divider of the active segment, 8:4:2:1 plus one unit always dumped: sixteenths d of the segment.
-* Its devices have their gates at PCAS when on and at VDDA when off, so DIV sits near where the
-* cascodes hold the unit drains. They are W=4 L=2: at W=1 L=2 DIV sat about 90 mV above the cascoded
-* unit drains at ss_cold, and at L=1 the steps at the segment boundaries fell to 0.45%.
+* Its LVT devices have their gates at PCAS when on and at VDDA when off, so DIV sits where the
+* cascodes hold the unit drains.
 xlo0 pb0 go0 pcas vdda vss rodqf_dac_lsinv
 xld0 nb0 gd0 pcas vdda vss rodqf_dac_lsinv
 xlo1 pb1 go1 pcas vdda vss rodqf_dac_lsinv
@@ -177,15 +173,15 @@ xlo3 pb3 go3 pcas vdda vss rodqf_dac_lsinv
 xld3 nb3 gd3 pcas vdda vss rodqf_dac_lsinv
 xlt pcn gt pcas vdda vss rodqf_dac_lsinv
 xlp pc pcn vdda vss rodqf_dac_inv
-xv3o out go3 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv3d vss gd3 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv2o out go2 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv2d vss gd2 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv1o out go1 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv1d vss gd1 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv0o out go0 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xv0d vss gd0 div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xvt vss gt div vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xv3o out go3 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv3d vss gd3 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv2o out go2 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv2d vss gd2 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv1o out go1 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv1d vss gd1 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv0o out go0 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xv0d vss gd0 div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xvt vss gt div vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 cwdiv div vss 10f
 .ends
 
@@ -193,7 +189,7 @@ cwdiv div vss 10f
 * Each half is nine equal resistors, eight from the rail to the tap and one from the tap to VCMREF, so
 * VP - VN = (VDDA - VCMREF)/9 + VCMREF/9 = VDDA/9 whatever the VCMREF buffer's offset, and the pair's
 * centre follows VCMREF. W=1 L=140 segments (about 45 kohm each, 2.2 uA) match to 0.2%. VC sits three
-* segments above VP, VT seven below VN. Both ends are switched, so VP, VN and VC fall to VCMREF (0 V) in power-down.
+* segments above VP, VT four below VN. Both ends are switched, so VP, VN and VC fall to VCMREF (0 V) in power-down.
 .subckt rodqf_dac_step vdda vcmref vp vn vc vt pda pdb vss
 xrt0 rtop t7 vss sky130_fd_pr__res_high_po w=1 l=140
 xrt1 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=140
@@ -208,17 +204,17 @@ xrn vcmref vn vss sky130_fd_pr__res_high_po w=1 l=140
 xrb0 vn b1 vss sky130_fd_pr__res_high_po w=1 l=140
 xrb1 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=140
 xrb2 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=140
-xrb3 b3 b4 vss sky130_fd_pr__res_high_po w=1 l=140
-xrb4 b4 b5 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb3 b3 vt vss sky130_fd_pr__res_high_po w=1 l=140
+xrb4 vt b5 vss sky130_fd_pr__res_high_po w=1 l=140
 xrb5 b5 b6 vss sky130_fd_pr__res_high_po w=1 l=140
-xrb6 b6 vt vss sky130_fd_pr__res_high_po w=1 l=140
-xrb7 vt rbot vss sky130_fd_pr__res_high_po w=1 l=140
+xrb6 b6 b7 vss sky130_fd_pr__res_high_po w=1 l=140
+xrb7 b7 rbot vss sky130_fd_pr__res_high_po w=1 l=140
 xswt rtop pda vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xswb rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
 * Servo amplifier
-* DA: PMOS diode of cascode A's current; its mirror and cascode B meet at YB. MO (near weak
+* DA: PMOS diode of cascode A's current; its mirror and cascode B meet at YB. MO (LVT, near weak
 * inversion, so that VF reaches VDDA - 0.1 V) drives the triode gate from YB, with a source switch so that
 * YB can rest at 0 V in power-down and MO starts fully on. Miller capacitor CC with nulling resistor RZ
 * from YB to the output; RZ above 1/gm(MO) puts the zero in the left half plane near 15 MHz. NB is the
@@ -227,12 +223,12 @@ xswb rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58
 * self-cascoded mirror: the source-side devices run near triode under drain-side devices of eight
 * times their W/L, so the mirror's output resistance is high and YB can sit above DA. A plain mirror
 * at L=1 lost 13% of its current at ff_hot, where MO's VSG leaves YB 0.35 V below VDDA.
-xpds xd da vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpdd da da xd vdda sky130_fd_pr__pfet_01v8 w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpms xm da vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpmd yb da xm vdda sky130_fd_pr__pfet_01v8 w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpds xd da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpdd da da xd vdda sky130_fd_pr__pfet_01v8_lvt w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpms xm da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m={md} mult={md} as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpmd yb da xm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l={ldd} m={mdd} mult={mdd} as=1.74 ad=1.74 ps=12.58 pd=12.58
 xmsw vsrc pda vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmo vout yb vsrc vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m={mo} mult={mo} as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmo vout yb vsrc vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m={mo} mult={mo} as=1.45 ad=1.45 ps=10.58 pd=10.58
 xns vout nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={nsink} mult={nsink} as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrz yb cz vss sky130_fd_pr__res_high_po w=0.35 l={rzl}
 xcc cz vout sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
@@ -250,7 +246,7 @@ cwyb yb vss 10f
 * 43.3 MHz (VF at VDDA - 0.06 V), so codes above about 96 saturate the servo there.
 * ISHD sources an eighth of the DAC current, the reference of the Q DAC.
 .subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vcmref vout ishd vdda vss
-+ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=134 lrpcs=200
++ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=134
 
 * power-down polarity
 xipd1 pd pdb vdda vss rodqf_dac_inv
@@ -265,13 +261,12 @@ xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 as=1.16 ad=1.
 xna pgc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* cascode gate: a diode with XRPCS's 0.35 V under it, so that the standard-threshold cascodes keep the
-* units out of triode. PCAS falls to about 0.1 V at ss_cold.
-xpcs pcsd pcsd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrpcs pcsd pcas vss sky130_fd_pr__res_high_po w=0.35 l={lrpcs}
+* cascode gate: a standard-threshold diode, so the LVT cascodes hold the unit drains about one threshold
+* difference (0.45 to 0.6 V) below VDDA
+xpcs pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * array diode, cascoded like every group of the array
 xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8 w={ndiode*0.2} l=0.5 as={ndiode*0.058} ad={ndiode*0.058} ps={ndiode*0.4+0.58} pd={ndiode*0.4+0.58}
+xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndiode*0.0145} ad={ndiode*0.0145} ps={ndiode*0.1+0.58} pd={ndiode*0.1+0.58}
 xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
 + useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
 * shadow: an eighth of every group (cumulative counts rounded), the Q DAC's reference
@@ -368,27 +363,20 @@ xrbu19 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 xca da vc ra vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* start-up: while side A carries less than the DAC current, RA rises towards VDDA - 0.4 V and the excess
+* start-up: while side A carries less than the DAC current, RA rises towards VDDA - 0.5 V and the excess
 * DAC current flows through XBD and is mirrored onto YB, which pulls the output stage on. XBD's gate is
-* VT = VN/8 (about 0.1 V), so it conducts once RA is a standard threshold above that (about 1.1 V at
-* ss_cold) and stays off while the loop holds RA near 0.45 V. At VN/2 it could not turn on at ss_cold.
-* L=2 keeps its leakage at ff_hot small. Without it VF could rest near 0.4 V with side A off.
-xbd bd vt ra vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* VT = VN/2 (0.38 to 0.42 V), so it conducts once RA is a threshold above that and is off (VSG at most
+* 0.1 V) while the loop holds RA near 0.45 V. Without it VF could rest near 0.4 V with side A off.
+xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* MO twice the LVT design's: standard-threshold MO needs about 1.2 V of VSG at ss_cold, which left YB
-* within 60 mV of RB and cascode B in triode (RA and RB 10 to 17 mV apart). Four times the width cost the
-* margin at ff_cold and code 0 (57.6 degrees), so MO is doubled and CC grows from 55 to 68 um a side.
-xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=14 nsink=16 ccw=68 rzl=3
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=6 mdd=24 ldd=0.5 mo=7 nsink=16 ccw=55 rzl=3
 
 * power-down clamps
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * L=0.35 on the PMOS clamp, because at L=0.15 it leaks 30 nA at ff_hot
 xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* PCAS to VDDA as well: a floating PCAS sank to about 1 V, and the array's leakage then ran through
-* the cascodes and XBD (9.6 uA at ff_hot)
-xkc pcas pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * estimated wire loads
 cwra ra vss 30f
@@ -404,7 +392,7 @@ cwpg pgc vss 30f
 * The replica is 4 slices a side of Gq's slice (fingers 0.7/0.5 and 0.6/0.5 over one triode unit, as
 * in rodqf_ota_q), both fingers into the replica drain.
 .subckt rodqf_dac_q b0 b1 b2 b3 b4 b5 b6 pd ibias ishd vcmref vout vdda vss
-+ ubase=120 useg0=25 useg1=31 useg2=37 useg3=44 useg4=55 useg5=65 useg6=79 useg7=96 ndiode=350 lrpcs=140
++ ubase=120 useg0=25 useg1=31 useg2=37 useg3=44 useg4=55 useg5=65 useg6=79 useg7=96 ndiode=350
 
 xipd1 pd pdb vdda vss rodqf_dac_inv
 xipd2 pdb pda vdda vss rodqf_dac_inv
@@ -421,16 +409,14 @@ xdec n0 n1 n2 n3 n4 n5 n6 nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel
 xnr ishd ishd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnra pgc ishd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpd pgd pgc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m={ndiode} mult={ndiode} as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8 w={ndiode*0.2} l=0.5 as={ndiode*0.058} ad={ndiode*0.058} ps={ndiode*0.4+0.58} pd={ndiode*0.4+0.58}
+xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndiode*0.0145} ad={ndiode*0.0145} ps={ndiode*0.1+0.58} pd={ndiode*0.1+0.58}
 xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
 + useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
 
 * IBIAS: 2.5 uA a W=2 L=1 unit, 2.5 uA to the cascode bias and 20 uA to the servo's output stage
 xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* cascode gate as in the F DAC, XRPCS shorter for the 2.5 uA
-xpcs pcsd pcsd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrpcs pcsd pcas vss sky130_fd_pr__res_high_po w=0.35 l={lrpcs}
+xpcs pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 xstep vdda vcmref vp vn vc vt pda pdb vss rodqf_dac_step
 
@@ -463,17 +449,15 @@ xrbu3 sb3 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 xca da vc ra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * start-up as in the F DAC
-xbd bd vt ra vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbd bd vt ra vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbn bd bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbm yb bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* MO four times the LVT design's, for YB's headroom as in the F DAC
-xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=3 mdd=12 ldd=0.5 mo=12 nsink=8 ccw=28 rzl=6
+xamp da yb vout ibias pda vdda vss rodqf_dac_amp md=3 mdd=12 ldd=0.5 mo=3 nsink=8 ccw=28 rzl=6
 
 xkd ibias pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xks ishd pda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xkp pgc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkc pcas pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 cwra ra vss 20f
 cwrb rb vss 10f

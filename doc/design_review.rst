@@ -252,8 +252,7 @@ The design departs from the plan in the places below. None of them has had a rev
   bias block's spare output, which both input networks share. Their common mode is held at VCMREF by leak
   resistors, and XP and the reference nodes are precharged for 0.3 us after TUNING rises.
 - The F DAC is segmented: eight segments, each split in 16 equal steps, monotonic by construction with one
-  current mirror. Its cascodes, divider and servo are on pfet_01v8 like every other PMOS. The standard
-  threshold needs cascodes four times wider than a first version on pfet_01v8_lvt, with their gate taken from
-  a diode and a res_high_po drop, and the segment switches on the units' side of the cascodes.
+  current mirror. Its cascodes and divider use pfet_01v8_lvt, which the specification's device list does not
+  name, so they are listed in signoff/pending until they are redrawn on pfet_01v8.
 - The drawn core gives each slice its own source node, with the unit drawn over its finger, and splits Gin and Gq
   into halves over units of their own.

@@ -144,5 +144,5 @@ does all of it as CI does, in about 45 minutes on 8 cores. Open items are listed
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic Tcl script that draws the core, and the script that renders its picture |
 | runs/ | block runs kept outside CI, their decks, and the crossing corners (runs/crossings.toml) |
-| tests/ | tests of the measurement code, the controller and the circuits' kit devices; planted faults in tests/faults/ |
+| tests/ | tests of the measurement code and the controller; planted faults in tests/faults/ |
 | doc/ | design review, block runs and design failures |

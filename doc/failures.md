@@ -52,35 +52,6 @@ while designing; the open items give the figures of the CI run in README.md.
   (-14.6 degrees). A 2.4 pF MIM load inside the DAC and 1.2 pF of Miller capacitance below code 64 bring it to
   15.5 degrees at ff_cold and 58 degrees at tt. Still open.
 
-The entries below come from moving the DACs from pfet_01v8_lvt to pfet_01v8. Their figures are from
-operating-point, dac_sweep, loops and standby runs of working copies of circuits/dac.spice at the corner
-named (`signoff sim` on a configuration under build/dev/, not kept), and the kept design's figures are in
-doc/runs.md.
-
-- **Standard-threshold cascodes out of headroom.** At the LVT design's W/L of 0.1 a unit the cascodes took
-  1.36 V of VSG at ss_cold, so even with PCAS pulled down to 0.06 V the units kept only 0.29 V. Fix: four times
-  the W/L, and PCAS from a diode with a res_high_po drop of about 0.35 V under it (0.38 V on the units at
-  ss_cold, code 0).
-- **Servo cascode B in triode at ss_cold.** A standard-threshold MO of the LVT size needed 1.22 V of VSG, which
-  put YB at 0.46 V against RB at 0.40 V, and RA and RB 10.6 (code 0) to 17 mV (code 127) apart, where the LVT
-  design held them within 0.1 mV. Fix: MO four times wider (YB 0.54 V, RA and RB within 1 mV).
-- **Divider at L = 1.** Divider devices of W = 1 or 2 and L = 1 put every segment boundary's DAC-current step at
-  0.45 to 0.48% and the next step at 0.51 to 0.52% at ss_cold (dac_sweep). Fix: W = 4, L = 2 (0.48 to 0.50% and
-  0.51%).
-- **Wider servo mirror cut the margins.** Doubling the self-cascoded mirror for DA's headroom took the F servo's
-  margin at code 0 and ss_cold from 94.2 to 88.1 degrees, and in the Q DAC took code 127 to 69.8 degrees
-  (loops). Fix: the mirrors keep their LVT sizes, with DA about 0.1 V above RA at ss_cold.
-- **Power-down current through the start-up device.** With PCAS left floating in power-down it sank to about
-  1 V, the cascodes passed the array's leakage into RA, and XBD, whose gate is at 0 V in power-down, took it to
-  ground: 9.6 uA at ff_hot (standby). Fix: PCAS clamped to VDDA in power-down, 0.105 uA.
-- **F servo margin at ff_cold with MO four times wider.** MO at 28 units left 57.6 degrees at code 0 and ff_cold
-  against 85.4 with the LVT design (loops), and 14 units left 75.3. Fix: 14 units with CC from 55 to 68 um a
-  side, 88.3 degrees there. The larger CC slows VF after PD release (dac_wake up to 1.41 us at ss_cold), and the
-  wake bench still gives 1.25 us at ss_cold and 1.125 us at ss_hot.
-- **Q servo margin at ss_cold.** With MO four times wider the Q servo keeps 87.9 and 83.0 degrees at codes 0 and
-  127 at ss_cold against 88.5 and 86.0 with the LVT design (loops), the one margin that fell. A larger CC, as in
-  the F servo, has not been tried yet. Open.
-
 ## Comparator and input network
 
 - **Output-stage skew.** The first output stage had 85 ps sigma of rise and fall skew from small mismatched
@@ -349,6 +320,12 @@ named, while designing, unless an entry names the CI run.
   from one window to the next and between runs that differ only by a 2% smaller step limit, which is about 2% of
   q_transient. A comparison of settings, and any row on q_transient, needs the phases of several windows
   averaged (lock_hold at tt and ss_cold). Open.
+- **DACs on pfet_01v8 moved the lock at the fast corners.** With every LVT device moved to pfet_01v8 (wider
+  cascodes with their gate from a diode over a res_high_po drop, segment switches on the units' side), block runs
+  kept the FCODE and QCODE steps, the servo margins and wake-up (branch dac, c36dd3b, its doc/runs.md). In the
+  CI run of 7cc79a5 the loop at ff_cold raised FCODE one code an update from 34 to 41 (AC lock code 37) without
+  LOCK, and at ff_hot it held FCODE 44 from a start of 45 (AC lock code 42), which the bench fails as no move.
+  The cause was not traced, so the LVT DACs stay and the row dac_lvt_devices stays listed. Open.
 - **Phase bench over its CPU line.** A nominal phase run takes 99 to 120 CPU seconds at tt under load, against
   the 48 that 50 runs in 40 CPU minutes allow, and the slide's 22,298 timepoints sit at its 95.1 ps step limit.
   Twice that limit moved the flip of PHASE 1.5 degrees at tt and device bypass moved it 0.94 degrees. The first

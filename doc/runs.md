@@ -6,146 +6,6 @@ named in its heading (run folders under build/signoff/rodqf_runs.sim.BENCH/, or 
 a section says otherwise, the figures are from schematics, with the drawn core's extracted netlist wherever a
 bench holds rodqf_core.
 
-## DACs on pfet_01v8 (make fcode-sweep, qcode-sweep, dac-loops, dac-wake, dac-sweep)
-
-The DACs' cascodes, divider, servo mirror, servo output device and start-up device were first built on
-pfet_01v8_lvt, which is not one of the specification's devices. They are now on pfet_01v8 like every other PMOS.
-The standard threshold is 0.2 to 0.3 V higher, and at ss_cold (1.71 V, -40 C) a cascode of the old size needed
-1.36 V of VSG, so the headroom was found in five places:
-
-- The cascodes are four times wider (W/L of 0.4 a unit), and PCAS comes from a W=4 L=2 diode with a res_high_po
-  drop of about 0.35 V under it (200 kohm at 1.7 uA in the F DAC, 140 kohm at 2.5 uA in the Q DAC). PCAS falls to
-  about 0.1 V at ss_cold, and it is clamped to VDDA in power-down.
-- The switch that connects a fully-on segment sits between its units and its cascode, where its gate at 0 V
-  sees about 1.2 V, instead of between the cascode and the output (0.4 to 0.8 V). It is W=10 like the divider's
-  switch, so a segment's units see the same drop whether the segment is divided or fully on. Segment 7's
-  cascode, which no switch served, is gone.
-- The divider devices are W=4 L=2, so that DIV sits near the cascoded unit drains.
-- The servo's output device MO is wider (14 units against 7 in the F DAC, 12 against 3 in the Q DAC), which
-  keeps YB above cascode B's saturation at ss_cold. The F DAC's CC grows from 55 to 68 um a side for its margin
-  at ff_cold. The mirrors keep their sizes, because wider ones cost servo margin.
-- The start-up device's gate moved from VN/2 to VN/8, since a standard-threshold device could not turn on from
-  VN/2 at ss_cold, and it is W=4 L=2.
-
-The attempts that were not kept are in doc/failures.md. The LVT rows below are the design of 09c5dda and the
-pfet_01v8 rows the design as committed. Every run is `signoff sim` on the make target's configuration and bench,
-with the run folder named:
-
-- LVT: fcode_sweep and qcode_sweep at all five corners with `-j 3` (build/runs/base/fcode_sweep/ and
-  build/runs/base/qcode_sweep/), and loops, dac_wake and dac_sweep one corner at a time
-  (build/runs/base/BENCH_CORNER/), dac_sweep at tt, ss_cold and ss_hot only.
-- pfet_01v8: every bench one corner at a time, at most three at once (build/runs/new/BENCH_CORNER/).
-
-The make targets run five corners at once, which is more than the three runs that this work could have at a
-time on the shared machine (load average 8 to 12 on 8 cores), so their commands were run as above instead.
-
-FCODE sweep: f0 of the macro in normal mode at every FCODE, QCODE 64 (fcode_sweep).
-
-| Corner | DACs | f0 at code 0 | f0 at code 127 | largest step, middle 96 | smallest step, middle 96 | largest outer step | FCODE nearest 40 MHz |
-|---|---|---|---|---|---|---|---|
-| tt | LVT | 25.87 MHz | 56.61 MHz | 0.508% | 0.446% | 1.50% | 66 |
-| tt | pfet_01v8 | 25.73 MHz | 56.66 MHz | 0.480% | 0.439% | 1.45% | 67 |
-| ss_cold | LVT | 22.43 MHz | 46.28 MHz | 0.467% | 0.414% | 1.40% | 107 |
-| ss_cold | pfet_01v8 | 22.42 MHz | 46.35 MHz | 0.441% | 0.404% | 1.33% | 107 |
-| ss_hot | LVT | 23.42 MHz | 42.34 MHz | 0.486% | 0.000% | 1.57% | 83 |
-| ss_hot | pfet_01v8 | 23.35 MHz | 42.42 MHz | 0.490% | -0.001% | 1.54% | 83 |
-| ff_cold | LVT | 30.40 MHz | 62.20 MHz | 0.484% | 0.400% | 1.39% | 36 |
-| ff_cold | pfet_01v8 | 30.12 MHz | 62.07 MHz | 0.442% | 0.396% | 1.35% | 38 |
-| ff_hot | LVT | 29.64 MHz | 66.94 MHz | 0.540% | 0.206% | 1.52% | 33 |
-| ff_hot | pfet_01v8 | 27.83 MHz | 65.58 MHz | 0.523% | 0.475% | 1.60% | 43 |
-
-QCODE sweep: Q at every QCODE at the corner's FCODE nearest 40 MHz (qcode_sweep).
-
-| Corner | DACs | FCODE | Q at code 0 | Q at code 127 | QCODE steps | QCODE nearest Q = 10 |
-|---|---|---|---|---|---|---|
-| tt | LVT | 66 | 5.91 | 14.32 | 0.471 to 0.971% | 63 |
-| tt | pfet_01v8 | 67 | 5.92 | 14.36 | 0.450 to 1.001% | 63 |
-| ss_cold | LVT | 107 | 7.53 | 19.51 | 0.000 to 1.146% | 41 |
-| ss_cold | pfet_01v8 | 107 | 7.53 | 19.49 | 0.000 to 1.135% | 41 |
-| ss_hot | LVT | 83 | 8.33 | 17.75 | 0.001 to 0.980% | 48 |
-| ss_hot | pfet_01v8 | 83 | 8.30 | 17.78 | 0.000 to 1.140% | 48 |
-| ff_cold | LVT | 36 | 5.81 | 12.06 | 0.383 to 0.814% | 85 |
-| ff_cold | pfet_01v8 | 38 | 5.82 | 12.09 | 0.385 to 0.816% | 85 |
-| ff_hot | LVT | 33 | 5.07 | 10.73 | -0.424 to 0.909% | 108 |
-| ff_hot | pfet_01v8 | 43 | 5.29 | 11.59 | 0.387 to 0.904% | 93 |
-
-Servo phase margins in degrees at codes 0 and 127 (loops).
-
-| Corner | DACs | F, code 0 | F, code 127 | Q, code 0 | Q, code 127 |
-|---|---|---|---|---|---|
-| tt | LVT | 88.3 | 89.1 | 85.0 | 80.8 |
-| tt | pfet_01v8 | 107.5 | 94.6 | 88.1 | 84.6 |
-| ss_cold | LVT | 94.2 | 89.8 | 88.5 | 86.0 |
-| ss_cold | pfet_01v8 | 107.3 | 91.4 | 87.9 | 83.0 |
-| ss_hot | LVT | 89.4 | 0.0 | 88.3 | 84.6 |
-| ss_hot | pfet_01v8 | 98.6 | 0.0 | 89.3 | 86.4 |
-| ff_cold | LVT | 85.4 | 87.2 | 80.4 | 77.3 |
-| ff_cold | pfet_01v8 | 88.3 | 106.9 | 86.8 | 82.8 |
-| ff_hot | LVT | 78.9 | 88.6 | 82.6 | 74.9 |
-| ff_hot | pfet_01v8 | 99.8 | 92.0 | 84.7 | 80.2 |
-
-DAC wake-up and currents, worst of codes 0, 64 and 127 (dac_wake): time after PD release until VF and VQ stay within 0.5%, supply current of both DACs at code 64, and their power-down current.
-
-| Corner | DACs | VF settles | VQ settles | supply current, code 64 | power-down current |
-|---|---|---|---|---|---|
-| tt | LVT | 0.37 us | 0.31 us | 454.1 uA | 1.50 nA |
-| tt | pfet_01v8 | 0.87 us | 0.62 us | 451.6 uA | 0.66 nA |
-| ss_cold | LVT | 0.94 us | 0.32 us | 324.5 uA | 1.11 nA |
-| ss_cold | pfet_01v8 | 1.41 us | 0.72 us | 323.0 uA | 0.60 nA |
-| ss_hot | LVT | 0.56 us | 0.55 us | 410.2 uA | 2.84 nA |
-| ss_hot | pfet_01v8 | 1.08 us | 0.90 us | 407.9 uA | 1.21 nA |
-| ff_cold | LVT | 0.22 us | 0.28 us | 507.0 uA | 1.45 nA |
-| ff_cold | pfet_01v8 | 0.61 us | 0.64 us | 503.9 uA | 0.70 nA |
-| ff_hot | LVT | 0.33 us | 0.30 us | 606.0 uA | 40.28 nA |
-| ff_hot | pfet_01v8 | 0.87 us | 0.55 us | 587.6 uA | 1.86 nA |
-
-The wake and standby benches of the sign-off, on the whole macro with the extracted core:
-
-| Row | Limit | LVT (CI run of c84fde7) | pfet_01v8 |
-|---|---|---|---|
-| wake_up, ss_cold | at most 2 us | 1.300 us | 1.250 us |
-| wake_up, ss_hot | at most 2 us | 1.250 us | 1.125 us |
-| pd_current, ff_hot | at most 2 uA | 0.12 uA | 0.105 uA |
-
-The FCODE steps over the middle 96 codes are smaller than before at every corner but ss_hot, where the largest step
-is 0.490% against 0.486%. The LVT divider sat above the cascoded unit drains, so each segment boundary took the
-largest step (0.508% at code 112 at tt) and at ff_hot the boundary steps fell to 0.21 to 0.31%. Now the first step
-into each segment is the largest at tt and ss_hot (code 81 there), and the boundary steps sit a little under their
-neighbours (0.44 to 0.47% at tt). At ff_hot the steps grow smoothly with the code, to 0.523% at code 112. The range
-at tt is 25.73 to 56.66 MHz against 28 and 52 MHz. The top codes at ss_hot still saturate the servo, as before (the
-smallest step there is 0). The outer steps are as before or smaller except at ff_hot, where code 1 steps 1.60%
-against 1.52%. There the servo now holds VF 12.5 mV lower at code 0 (dac_wake), so f0 at code 0 fell from 29.64 to
-27.83 MHz and the FCODE nearest 40 MHz rose from 33 to 43. The likely cause is the LVT segment switches, whose
-leakage at ff_hot fed current from the open segments into the output, which would also explain the LVT design's low
-boundary steps there.
-
-The largest QCODE step grew at tt (1.001% at code 15 against 0.971%) and at ss_hot, where the Q servo now leaves
-its rail at code 31 in one step of 1.14% (the LVT servo left it over five codes) and the other steps reach 1.007%
-against 0.980%. At ss_cold it is 1.135% against 1.146%. At ss_cold and ss_hot both designs hold VQ at its rail
-below QCODE 15 and 31, where Q does not move, far from the Q lock codes (41 and 48). At ff_cold the steps are 0.385
-to 0.816% against 0.383 to 0.814%. At ff_hot the Q DAC is now monotonic (0.387 to 0.904% against -0.424 to 0.909%,
-where the LVT design stepped back at the segment boundaries from code 64 on), and the QCODE nearest Q = 10 moved
-from 108 to 93 with the FCODE (43 against 33).
-
-Every servo margin is as large as before or larger, except the Q servo at ss_cold, which has 87.9 and 83.0 degrees
-at codes 0 and 127 against 88.5 and 86.0, because its MO is four times wider for YB's headroom. The F servo at code
-127 at ss_hot still has no loop gain (VF at the rail), the open item of the loop row. The loop gains rose at every
-corner, by up to 36 dB at ff_hot, since cascode B now stays saturated.
-
-The DACs settle later after PD release (dac_wake, up to 1.41 us against 0.94 us, both at ss_cold), because PCAS now
-starts from VDDA in power-down and is pulled down by 1.7 uA into cascodes four times wider, and the F servo's CC is
-larger. The wake bench still meets its 2 us at ss_cold and ss_hot. Both DACs together draw 451.6 uA at code 64 at
-tt against 454.1 uA, and their power-down current falls at every corner (1.9 against 40 nA at ff_hot, where the LVT
-switches leaked).
-
-fcode_sweep at tt, ss_cold and ss_hot and qcode_sweep at tt and ss_cold ran before the last two changes to the
-DACs, with the F servo's MO at 28 units and CC at 55 um, and at tt also without the power-down clamp on PCAS. The
-clamp is off while the DAC runs, and the servo change moved VF by 0.6 mV at most (loops at ss_cold, codes 0 and
-127), so these sweeps stand for the committed design. Every other figure above is of the committed design. The
-crossings, servo_mismatch and dac_sweep runs and the tune bench were not run on the new DACs. A working copy with
-the committed divider gave F DAC current steps of 0.48 to 0.52% over the middle 96 codes at tt, ss_cold and ff_hot
-(dac_sweep), against 0.49 to 0.55% for the LVT design at tt, ss_cold and ss_hot.
-
 ## Crossings (make crossings)
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beside the ss_cold corner
@@ -174,8 +34,7 @@ headroom at code 127 (VF 1.63 V against a 1.71 V supply), so its loop gain is go
 and LP common-mode loops at code 127 keep only 18 and 32 degrees, and at ff_hot_low the BP loop keeps 37 degrees.
 The lock codes sit in the middle of the range, so neither stops the filter from tuning, but both stay listed in
 signoff/pending. The dac_sweep run also prints a step of -1.04% (ff_hot_low) and -1.13% (ff_hot_rchigh) in the
-Q DAC's reference current, which is not monotonic there. Every other figure holds. The DAC and loops rows are
-of the LVT DACs and were not run again after the move to pfet_01v8 (next section).
+Q DAC's reference current, which is not monotonic there. Every other figure holds.
 
 ## Common-mode loops with a smaller CMFB, not kept (signoff sim loops)
 
@@ -395,6 +254,22 @@ falling D, without and with the sky130_fd_sc_hd__buf_1 delay in the CLK path (po
 
 The kit delay overcompensates the rising-D offset by 42 to 74 ps (0.6 to 1.1 degrees at 42 MHz), which the
 phase bench carries in its error. A smaller delay is the next step.
+
+## FCODE sweep (make fcode-sweep, R8)
+
+f0 of the whole analog top in normal mode at every FCODE with QCODE 64, from the LP-against-XP phase of -90
+degrees. The step at the lock code comes from the tune bench's lock-code search (run folders
+build/signoff/rodqf.sim.tune/spec/tune/CORNER/).
+
+| Corner | f0 at code 0 | f0 at code 127 | worst step, at code | AC lock code | step at the lock code |
+|---|---|---|---|---|---|
+| ff_cold | 30.4 MHz | 79.3 MHz | 1.25%, code 1 | 26 | 0.87% |
+| ss_hot | 22.2 MHz | 41.2 MHz | 0.70%, code 1 | 118 | 0.37% |
+
+The spread between the corners is wider than the 1.3:1 of the plan. The servo holds the triode conductance, but
+the input devices' gm and the MIM spread move f0 on their own, so ff_cold locks at code 26 and ss_hot at 118. At
+ff_cold the step at the lock code is 0.87%, over the 0.5% of the f0 budget, and ss_cold (not in this run) runs
+out of range: its f0 at code 127 is 39.9 MHz in the tune bench. Both are open.
 
 ## Bias start-up after a supply ramp (signoff sim startup)
 
