@@ -210,11 +210,11 @@ same way. Where a U case is still open, its fix column says so.
        their CPU lines.
      - .ci/run's CPU lines; lock_cpu_min; make lock-hold
    * - U4
-     - The DACs used pfet_01v8_lvt, which is not one of the specification's devices.
+     - The DACs use pfet_01v8_lvt, which is not one of the specification's devices.
      - serious
-     - Every PMOS is pfet_01v8. The cascodes are four times wider, with their gate from a diode over a
-       res_high_po drop.
-     - tests/test_devices.py; make fcode-sweep, qcode-sweep, dac-loops, dac-wake
+     - Open. A version on pfet_01v8 kept the DAC figures in block runs but moved the loop's lock at ff_cold and
+       ff_hot in CI, so it was not kept.
+     - row dac_lvt_devices in signoff/pending; make fcode-sweep, qcode-sweep, dac-loops, dac-wake
    * - U5
      - The replica network's XP duty varies 140 to 181 ps rms over mismatch at the slow corners.
      - serious

@@ -180,6 +180,28 @@ At ss_cold the output envelope still creeps up by about 0.1 dB between 2.5 and 3
 follows the record's length and the step's accuracy. The XP fundamental is still settling at 0.5 us, so the first
 run of the phase bench cannot end earlier either.
 
+## CI run time (.ci/run)
+
+.ci/run prints the CPU time of each sign-off configuration and of the whole run, children included, with the
+machine's core count and load average. Its run on a clean clone of ef409fc with ../shared beside it and an empty
+HOME, on 8 cores with no other work on the machine (load average at the end 3.3, 5.9 and 6.6), gave:
+
+| Part | CPU minutes | Minutes | Line of the budget |
+|---|---|---|---|
+| signoff run signoff/rodqf.toml | 203.2 | 27.0 | |
+| of which the five lock transients (lock_cpu_min) | 87.9 | | 50 |
+| of which everything else in rodqf.toml | 115.3 | | 75 (searches and held runs 10, phase 40, wake 10, the rest 15) |
+| signoff run signoff/rodqf_core.toml | 2.0 | 0.3 | |
+| CI in all | 205.3 | 27.5 | 150, with 25 kept for the model, logic and flow benches |
+
+The lock transients took 14.54 (tt), 19.56 (ss_cold), 17.60 (ss_hot), 18.83 (ff_cold) and 17.44 CPU minutes
+(ff_hot), with 98,958 to 133,304 time points each. The run of 09c5dda took 265 CPU minutes and 41 minutes. The
+saving comes from the lock record ending one update past the row's limit and from the lock-code searches of the
+tune and wake benches, which now set the code bits by alter with strides instead of reloading the netlist for
+every code. CI is 55 CPU minutes over its budget, most of it in the lock transients and the phase bench. Shared
+evenly over two cores the same work would take about 103 minutes, inside CI's two hours but with little margin.
+That is an estimate; no 2-core run was made.
+
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
 DRC is clean in Magic and KLayout, LVS matches (216 devices and 14 ports), and the extraction holds 1534 fF of
