@@ -124,7 +124,7 @@ Run the main job, the lock bench at the typical corner:
 
     make tune
 
-It takes several minutes, most of them in the lock transient (the controller's RTL in d_cosim around the
+It takes about 15 to 20 CPU minutes, most of them in the lock transient (the controller's RTL in d_cosim around the
 transistor macro), and prints its figures at the end. Its progress shows in the run folder
 build/signoff/rodqf.sim.tune/spec/tune/tt/: search.log appears when the lock-code search has ended, tran.log when
 the lock transient has ended and held.log when the AC run at the held codes has ended. command.log holds the
