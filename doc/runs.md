@@ -195,7 +195,9 @@ HOME, on 8 cores with no other work on the machine (load average at the end 3.3,
 | CI in all | 205.3 | 27.5 | 150, with 25 kept for the model, logic and flow benches |
 
 The lock transients took 14.54 (tt), 19.56 (ss_cold), 17.60 (ss_hot), 18.83 (ff_cold) and 17.44 CPU minutes
-(ff_hot), with 98,958 to 133,304 time points each. The run of 09c5dda took 265 CPU minutes and 41 minutes. The
+(ff_hot), with 98,958 to 133,304 time points each. A second clean-clone run, of 9e00dc6, which changes only
+documents and reason texts, gave the same figures in 201.0 CPU minutes and 26.9 minutes, with lock transients of
+13.87 to 19.37 CPU minutes. The run of 09c5dda took 265 CPU minutes and 41 minutes. The
 saving comes from the lock record ending one update past the row's limit and from the lock-code searches of the
 tune and wake benches, which now set the code bits by alter with strides instead of reloading the netlist for
 every code. CI is 55 CPU minutes over its budget, most of it in the lock transients and the phase bench. Shared
