@@ -319,7 +319,7 @@ named, while designing, unless an entry names the CI run.
 - **One window pair cannot resolve a tenth of the margins.** At fixed codes the LP phase moves by about 1 degree
   from one window to the next and between runs that differ only by a 2% smaller step limit, which is about 2% of
   q_transient. A comparison of settings, and any row on q_transient, needs the phases of several windows
-  averaged (lock_hold at tt and ss_cold). Open.
+  averaged (make lock-hold at tt and ss_cold, and a scratch 9 us copy of its default deck at tt, not kept). Open.
 - **DACs on pfet_01v8 moved the lock at the fast corners.** With every LVT device moved to pfet_01v8 (wider
   cascodes with their gate from a diode over a res_high_po drop, segment switches on the units' side), block runs
   kept the FCODE and QCODE steps, the servo margins and wake-up (branch dac, c36dd3b, its doc/runs.md). In the

@@ -96,7 +96,7 @@ build/runs/lock_hold/spec/lock_hold/CORNER/SETTING/, load average 5 to 7 on 8 co
 
 No setting passes, and the default itself does not pass against its own repeat. A step limit 2% smaller moves
 q_transient by 2.3 to 2.8% and f0_transient by up to 0.07%, so one A and B window pair cannot resolve a tenth of
-the margins. The same deck run on to 9 us at tt gave LP phases of -44.5 to -47.2 degrees over eight A windows
+the margins. A scratch copy of the default deck at tt, run on to 9 us and not kept, gave LP phases of -44.5 to -47.2 degrees over eight A windows
 (standard deviation 1.0 degree) and -135.7 to -137.4 degrees over seven B windows (0.6 degree), at fixed codes
 and with no trend, which is about 0.1% of f0 and 2% of Q from a single pair. Even so, both relaxed settings move
 f0_transient the same way at both corners by more than that spread: xtrtol = 7 by -0.19 and -0.53% (the second
