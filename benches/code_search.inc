@@ -24,6 +24,7 @@ let q_known = 0
 let q_rate1 = 0
 let q_rate2 = 0
 let jumped = 0
+let undone = 0
 let jump_from = 0
 let jump_steps = 0
 let jump_a = 0
@@ -60,7 +61,10 @@ while steps lt 160
   let up = a
   echo "search fcode $&fc qcode $&qc phase1 $&p1 phase2 $&p2"
 
-  * undo a jump that crossed a flip
+  * undo a jump that crossed a flip, and go on from one code past where it jumped
+  * A flag skips the rest of the step, because ngspice's continue leaves the loop altogether when the
+  * loop sits inside an if block, as it does in the tune bench.
+  let undone = 0
   if jumped = 1
     let jumped = 0
     if (a ne jump_a) or (b ne jump_b)
@@ -75,117 +79,119 @@ while steps lt 160
       let steps = jump_steps + 1
       let previous = 0
       let stride_limit = floor(jump_stride/2)
-      continue
+      let undone = 1
     end
   end
 
-  * Table I
-  if last_loop = loop
-    if last_up ne up
-      let locked = 1
+  if undone = 0
+    * Table I
+    if last_loop = loop
+      if last_up ne up
+        let locked = 1
+      end
     end
-  end
-  if locked = 1
-    break
-  end
-  let last_loop = loop
-  let last_up = up
-  let direction = 2*up - 1
+    if locked = 1
+      break
+    end
+    let last_loop = loop
+    let last_up = up
+    let direction = 2*up - 1
 
-  * slopes of cot(-phase) along the loop that made the last move
-  let y_valid = (p1 gt -175) and (p1 lt -5) and (p2 gt -175) and (p2 lt -5)
-  let y1 = cos(pi/180*p1)/sin(-pi/180*p1)
-  let y2 = cos(pi/180*p2)/sin(-pi/180*p2)
-  if (previous = 1) and (y_valid = 1)
-    if moved_loop = 0
-      let f_rate1 = (y1 - previous_y1)/(fc - previous_fc)
-      let f_rate2 = (y2 - previous_y2)/(fc - previous_fc)
-      let f_known = 1
+    * slopes of cot(-phase) along the loop that made the last move
+    let y_valid = (p1 gt -175) and (p1 lt -5) and (p2 gt -175) and (p2 lt -5)
+    let y1 = cos(pi/180*p1)/sin(-pi/180*p1)
+    let y2 = cos(pi/180*p2)/sin(-pi/180*p2)
+    if (previous = 1) and (y_valid = 1)
+      if moved_loop = 0
+        let f_rate1 = (y1 - previous_y1)/(fc - previous_fc)
+        let f_rate2 = (y2 - previous_y2)/(fc - previous_fc)
+        let f_known = 1
+      else
+        let q_rate1 = (y1 - previous_y1)/(qc - previous_qc)
+        let q_rate2 = (y2 - previous_y2)/(qc - previous_qc)
+        let q_known = 1
+      end
+    end
+    let previous = y_valid
+    let previous_fc = fc
+    let previous_qc = qc
+    let previous_y1 = y1
+    let previous_y2 = y2
+    let moved_loop = loop
+
+    * stride to short of the first predicted flip
+    let stride = 1
+    if loop = 0
+      let code = fc
+      let known = f_known
+      let rate1 = direction*f_rate1
+      let rate2 = direction*f_rate2
     else
-      let q_rate1 = (y1 - previous_y1)/(qc - previous_qc)
-      let q_rate2 = (y2 - previous_y2)/(qc - previous_qc)
-      let q_known = 1
+      let code = qc
+      let known = q_known
+      let rate1 = direction*q_rate1
+      let rate2 = direction*q_rate2
     end
-  end
-  let previous = y_valid
-  let previous_fc = fc
-  let previous_qc = qc
-  let previous_y1 = y1
-  let previous_y2 = y2
-  let moved_loop = loop
+    if (known = 1) and (y_valid = 1)
+      let flip = 1000
+      if rate1*(1 - y1) gt 0
+        let flip = (1 - y1)/rate1
+      end
+      if rate2*(-1 - y2) gt 0
+        if (-1 - y2)/rate2 lt flip
+          let flip = (-1 - y2)/rate2
+        end
+      end
+      let stride = floor(flip) - 1
+      if stride gt floor(0.8*flip)
+        let stride = floor(0.8*flip)
+      end
+      if direction gt 0
+        if stride gt 127 - code
+          let stride = 127 - code
+        end
+      else
+        if stride gt code
+          let stride = code
+        end
+      end
+      if stride gt stride_limit
+        let stride = stride_limit
+      end
+      if stride lt 2
+        let stride = 1
+      end
+    end
+    if stride gt 1
+      let jumped = 1
+      let jump_from = code
+      let jump_steps = steps
+      let jump_a = a
+      let jump_b = b
+      let jump_loop = loop
+      let jump_direction = direction
+      let jump_stride = stride
+    end
 
-  * stride to short of the first predicted flip
-  let stride = 1
-  if loop = 0
-    let code = fc
-    let known = f_known
-    let rate1 = direction*f_rate1
-    let rate2 = direction*f_rate2
-  else
-    let code = qc
-    let known = q_known
-    let rate1 = direction*q_rate1
-    let rate2 = direction*q_rate2
-  end
-  if (known = 1) and (y_valid = 1)
-    let flip = 1000
-    if rate1*(1 - y1) gt 0
-      let flip = (1 - y1)/rate1
-    end
-    if rate2*(-1 - y2) gt 0
-      if (-1 - y2)/rate2 lt flip
-        let flip = (-1 - y2)/rate2
-      end
-    end
-    let stride = floor(flip) - 1
-    if stride gt floor(0.8*flip)
-      let stride = floor(0.8*flip)
-    end
-    if direction gt 0
-      if stride gt 127 - code
-        let stride = 127 - code
-      end
+    if loop = 0
+      let fc = fc + direction*stride
     else
-      if stride gt code
-        let stride = code
-      end
+      let qc = qc + direction*stride
     end
-    if stride gt stride_limit
-      let stride = stride_limit
+    if fc lt 0
+      break
     end
-    if stride lt 2
-      let stride = 1
+    if fc gt 127
+      break
     end
+    if qc lt 0
+      break
+    end
+    if qc gt 127
+      break
+    end
+    let steps = steps + stride
   end
-  if stride gt 1
-    let jumped = 1
-    let jump_from = code
-    let jump_steps = steps
-    let jump_a = a
-    let jump_b = b
-    let jump_loop = loop
-    let jump_direction = direction
-    let jump_stride = stride
-  end
-
-  if loop = 0
-    let fc = fc + direction*stride
-  else
-    let qc = qc + direction*stride
-  end
-  if fc lt 0
-    break
-  end
-  if fc gt 127
-    break
-  end
-  if qc lt 0
-    break
-  end
-  if qc gt 127
-    break
-  end
-  let steps = steps + stride
 end
 echo "search_locked = $&locked"
 echo "search_fcode = $&fc"

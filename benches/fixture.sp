@@ -4,10 +4,9 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vdd_digital}
 vbench vbench 0 dc {vdd_digital}
 
-* IREF: 10 uA from a source of its own with 1 Mohm across it
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 10u
-riref refsupply iref 1meg
+* IREF: exactly 10 uA into the pin, from a cascoded source whose own 1 pF is its only shunt
+iiref 0 iref dc 10u
+ciref iref 0 1p
 
 xdut vdda 0 vddd inp inn outp outn iref ref_lo ref_hi ref_lo_m45 ref_hi_m135
 + pd tuning sel f0 f1 f2 f3 f4 f5 f6 q0 q1 q2 q3 q4 q5 q6 phase rodqf_analog

@@ -4,10 +4,9 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vdd_digital}
 vpd pd 0 dc 0
 
-* IREF from its own source, 1 Mohm across it
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 10u
-riref refsupply iref 1meg
+* IREF: exactly 10 uA into the pin, from a cascoded source whose own 1 pF is its only shunt
+iiref 0 iref dc 10u
+ciref iref 0 1p
 
 * bias, both DACs and the core, with the CM sense lines brought out for the probes
 xbias iref pd vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vdda 0 rodqf_bias

@@ -6,10 +6,9 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vdd_digital}
 vbench vbench 0 dc {vdd_digital}
 
-* IREF off: its source stays connected with its own impedance, on its own supply
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 0
-riref refsupply iref 1meg
+* IREF off: its source stays connected and delivers nothing
+iiref 0 iref dc 0
+ciref iref 0 1p
 
 xdut vdda 0 vddd inp inn outp outn iref ref_lo ref_hi ref_lo_m45 ref_hi_m135
 + pd tuning sel f0 f1 f2 f3 f4 f5 f6 q0 q1 q2 q3 q4 q5 q6 phase rodqf_analog

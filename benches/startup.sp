@@ -10,12 +10,10 @@ vddab vdda_b 0 pwl(0 0 10u {vdd})
 vpdb pds_b 0 0
 rpdb pds_b pd_b 1k
 
-* IREF from a current source with its own impedance, one for each case
+* IREF, exactly 10 uA into each case's pin, as in the fixture
 iirefa 0 iref_a 10u
-rirefa iref_a 0 20meg
 cirefa iref_a 0 1p
 iirefb 0 iref_b 10u
-rirefb iref_b 0 20meg
 cirefb iref_b 0 1p
 
 xbiasa iref_a pd_a vcm_a core_a dacf_a dacq_a cmpm_a cmpr_a spare_a vdda_a 0 rodqf_bias

@@ -1,11 +1,10 @@
 DAC static transfer: the F DAC current, its eighth (the Q DAC reference), VF and VQ at every code
 
-* Supplies and IREF as in the fixture: 10 uA from a source of its own with 1 Mohm across it
+* Supplies and IREF as in the fixture: exactly 10 uA into the pin
 vdda vdda 0 {vdd}
 vpd pd 0 0
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 10u
-riref refsupply iref 1meg
+iiref 0 iref dc 10u
+ciref iref 0 1p
 
 * Bias block and the consumers' NMOS diodes
 xbias iref pd vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vdda 0 rodqf_bias

@@ -9,10 +9,9 @@ vddd vddd 0 {vdd_digital}
 vpd pds 0 pwl(0 {vdd_digital} 2u {vdd_digital} 2.001u 0)
 rpd pds pd 1k
 
-* IREF: 10 uA from a source of its own with 1 Mohm across it, as in the fixture
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 10u
-riref refsupply iref 1meg
+* IREF as in the fixture: exactly 10 uA into the pin
+iiref 0 iref dc 10u
+ciref iref 0 1p
 
 * Bias block and the consumers' NMOS diodes
 xbias iref pd vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vddb 0 rodqf_bias

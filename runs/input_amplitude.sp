@@ -7,9 +7,8 @@ vddd vddd 0 {vdd_digital}
 vsense_in vdda vdda_in 0
 
 * bias block from a 10 uA IREF
-vrefsupply refsupply 0 dc {vdd}
-iiref refsupply iref dc 10u
-riref refsupply iref 1meg
+iiref 0 iref dc 10u
+ciref iref 0 1p
 xbias iref 0 vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare_raw vdda 0 rodqf_bias
 vsense_spare ib_spare_raw ib_spare 0
 xlcore ib_core ib_core 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -9,9 +9,8 @@ RODQF phase paths with the same sine in both: delay skew apart from waveform err
 * supplies, IREF and the bias block
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_digital}
-vrefsupply refsupply 0 {vdd}
-iiref refsupply iref 10u
-riref refsupply iref 1meg
+iiref 0 iref dc 10u
+ciref iref 0 1p
 xbias iref 0 vcmref ib_core ib_dacf ib_dacq ib_cmpm ib_cmpr ib_spare vdda 0 rodqf_bias
 xlcore ib_core ib_core 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xldacf ib_dacf ib_dacf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -30,8 +30,12 @@ vlpn lpn 0 0
 xdut f0 f1 f2 f3 f4 f5 f6 q0 q1 q2 q3 q4 q5 q6 biquad
 
 .control
-let fc = 64
-let qc = 64
+* inside an if block, as in the tune bench
+let mode = 0
+if mode = 0
+  let fc = 64
+  let qc = 64
 .include SEARCH
+end
 .endc
 .end
