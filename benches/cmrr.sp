@@ -22,22 +22,22 @@ xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ibias pd vdda 0 rodqf_core
 * next stage on BP, the input side of a Gin-sized transconductor in kit
 * devices, so that the core stays the only cell here, and 50 fF a side
 vnext nd 0 0.9
-xnfp0 nd bpp nsp0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnup0 nsp0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xncp0 nd bpp ncp0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnvp0 ncp0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xnfp1 nd bpp nsp1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnup1 nsp1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xncp1 nd bpp ncp1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnvp1 ncp1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xnfn0 nd bpn nsn0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnun0 nsn0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xncn0 nd bpn ncn0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnvn0 ncn0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xnfn1 nd bpn nsn1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnun1 nsn1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xncn1 nd bpn ncn1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnvn1 ncn1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnfp0 nd bpp nsp0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnup0 nsp0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xncp0 nd bpp ncp0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnvp0 ncp0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xnfp1 nd bpp nsp1 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnup1 nsp1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xncp1 nd bpp ncp1 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnvp1 ncp1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xnfn0 nd bpn nsn0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnun0 nsn0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xncn0 nd bpn ncn0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnvn0 ncn0 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xnfn1 nd bpn nsn1 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnun1 nsn1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xncn1 nd bpn ncn1 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xnvn1 ncn1 vf 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 cbp bpp 0 50f
 cbn bpn 0 50f
 * comparator input on LP

@@ -24,13 +24,13 @@ xcore xp xn bpp bpn lpp lpn vf vq vcmref varef ib_core pd a1 a1s a2 a2s vdda 0 r
 
 * wiring of the drawn core, from its capacitance extraction (signoff extract of rodqf_core), because
 * the body that opens the CM loops is a schematic with no layout of its own
-cwire_bpp bpp 0 173f
-cwire_bpn bpn 0 174f
-cwire_lpp lpp 0 128f
-cwire_lpn lpn 0 132f
-cwire_a1 a1 0 172f
-cwire_a2 a2 0 153f
-cwire_varef varef 0 64f
+cwire_bpp bpp 0 176f
+cwire_bpn bpn 0 177f
+cwire_lpp lpp 0 131f
+cwire_lpn lpn 0 134f
+cwire_a1 a1 0 174f
+cwire_a2 a2 0 155f
+cwire_varef varef 0 65f
 cwire_vf vf 0 112f
 cwire_vq vq 0 29f
 

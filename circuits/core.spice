@@ -18,7 +18,7 @@ xg2 lpn lpp bpp bpn vf a1s a2 varef ibias vdda vss rodqf_ota
 * VAREF replica
 * One slice at VCMREF into one PMOS slice, the current density of the G1 and G2
 * node A diodes, so VAREF is their node A voltage with the inputs at VCMREF.
-xrm varef vcmref rs vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrm varef vcmref rs vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
 xrd rs vf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xra varef varef vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 

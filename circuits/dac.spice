@@ -239,14 +239,15 @@ cwyb yb vss 10f
 .ends
 
 * F DAC: FCODE to VF
-* Range: 420 units at code 0, segment 0 of 1.27 (1.5% steps over codes 0 to 16), segments 1 to 6 of
-* 1.083 (0.46 to 0.52% current steps over the middle 96 codes, 0.43 to 0.50% in f0, since f0 follows
-* the current to the power 0.86 to 0.95) and segment 7 of 1.17 (1% steps), with ndiode units carrying
-* 20 uA from IBIAS: 26.6, 40.4 and 59 MHz at codes 0, 64 and 127 at tt. At ss_hot the slices reach only
-* 43.3 MHz (VF at VDDA - 0.06 V), so codes above about 96 saturate the servo there.
+* Range: 382 units at code 0, segment 0 of 1.52 (3.2 to 2.1% steps over codes 0 to 16), segments 1 to 6
+* of 1.083 (0.46 to 0.52% current steps over the middle 96 codes, 0.43 to 0.50% in f0, since f0 follows
+* the current to the power 0.86 to 0.95) and segment 7 of 1.32 (2.0 to 1.5% steps), with ndiode units
+* carrying 20 uA from IBIAS: 57, 87, 140 and 182 uA at codes 0, 16, 112 and 127 with 10 uA into IREF.
+* Every corner's AC lock code falls in the middle 96 codes, the fast corners stay under 28 MHz at code 0
+* and the slow ones reach 52 MHz at code 127, with VF about 0.2 V under VDDA at ss_hot.
 * ISHD sources an eighth of the DAC current, the reference of the Q DAC.
 .subckt rodqf_dac b0 b1 b2 b3 b4 b5 b6 pd ibias vcmref vout ishd vdda vss
-+ ubase=420 useg0=113 useg1=44 useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147 ndiode=134
++ ubase=382 useg0=198 useg1=48 useg2=52 useg3=56 useg4=61 useg5=66 useg6=72 useg7=300 ndiode=134
 
 * power-down polarity
 xipd1 pd pdb vdda vss rodqf_dac_inv
@@ -270,35 +271,35 @@ xpdc pgc pcas pgd vdda sky130_fd_pr__pfet_01v8_lvt w={ndiode*0.05} l=0.5 as={ndi
 xarr pgc pcas pda ra vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase={ubase} useg0={useg0} useg1={useg1}
 + useg2={useg2} useg3={useg3} useg4={useg4} useg5={useg5} useg6={useg6} useg7={useg7}
 * shadow: an eighth of every group (cumulative counts rounded), the Q DAC's reference
-xshd pgc pcas pda ishd vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase=53 useg0=14 useg1=5 useg2=6 useg3=7
-+ useg4=7 useg5=7 useg6=9 useg7=18
+xshd pgc pcas pda ishd vdda vss nt0 nt1 nt2 nb6 nt4 nt5 nt6 t0 sel1 sel2 sel3 sel4 sel5 sel6 nb0 nb1 nb2 nb3 pb0 pb1 pb2 pb3 rodqf_dac_array ubase=48 useg0=24 useg1=7 useg2=6 useg3=7
++ useg4=8 useg5=8 useg6=9 useg7=34
 
 xstep vdda vcmref vp vn vc vt pda pdb vss rodqf_dac_step
 
-* replica: 20 slices a side, each an input finger 0.8/0.5 over a triode unit 1/1 on VF, as in rodqf_ota
+* replica: 20 slices a side, each an input finger 1.6/0.5 over a triode unit 1/1 on VF, as in rodqf_ota
 * (common-centroid when drawn). The triode gates VFR join the output through VBRK, a 0 V source where the
 * loop bench breaks the servo loop.
 vbrk vfr vout 0
-xraf0 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf1 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf2 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf3 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf4 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf5 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf6 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf7 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf8 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf9 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf10 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf11 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf12 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf13 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf14 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf15 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf16 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf17 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf18 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xraf19 ra vp sa vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xraf0 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf1 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf2 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf3 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf4 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf5 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf6 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf7 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf8 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf9 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf10 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf11 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf12 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf13 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf14 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf15 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf16 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf17 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf18 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xraf19 ra vp sa vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
 xrau0 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrau1 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrau2 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -319,26 +320,26 @@ xrau16 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 xrau17 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrau18 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrau19 sa vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrbf0 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf1 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf2 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf3 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf4 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf5 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf6 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf7 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf8 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf9 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf10 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf11 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf12 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf13 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf14 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf15 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf16 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf17 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf18 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xrbf19 rb vn sb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xrbf0 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf1 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf2 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf3 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf4 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf5 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf6 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf7 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf8 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf9 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf10 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf11 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf12 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf13 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf14 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf15 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf16 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf17 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf18 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xrbf19 rb vn sb vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 as=0.464 ad=0.464 ps=3.78 pd=3.78
 xrbu0 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrbu1 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrbu2 sb vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -389,10 +390,11 @@ cwpg pgc vss 30f
 * ISHD (an eighth of the F DAC current) is mirrored into the diode of a second array, so the Q DAC current
 * and with it Gq/G depend on QCODE alone. The bits are inverted, so that a higher QCODE lowers Gq and
 * raises Q. Range: 120 units at inverted code 0 and eight segments of 1.21 (1.2% steps, 4.5:1 in all).
-* The replica is 4 slices a side of Gq's slice (fingers 0.7/0.5 and 0.6/0.5 over one triode unit, as
+* The diode's 440 units put the lock codes of ss_cold and ff_hot about equally far from 0 and 127.
+* The replica is 4 slices a side of Gq's slice (fingers 1.4/0.5 and 1.2/0.5 over one triode unit, as
 * in rodqf_ota_q), both fingers into the replica drain.
 .subckt rodqf_dac_q b0 b1 b2 b3 b4 b5 b6 pd ibias ishd vcmref vout vdda vss
-+ ubase=120 useg0=25 useg1=31 useg2=37 useg3=44 useg4=55 useg5=65 useg6=79 useg7=96 ndiode=350
++ ubase=120 useg0=25 useg1=31 useg2=37 useg3=44 useg4=55 useg5=65 useg6=79 useg7=96 ndiode=440
 
 xipd1 pd pdb vdda vss rodqf_dac_inv
 xipd2 pdb pda vdda vss rodqf_dac_inv
@@ -422,29 +424,29 @@ xstep vdda vcmref vp vn vc vt pda pdb vss rodqf_dac_step
 
 * replica: 4 Gq slices a side; VBRK as in the F DAC
 vbrk vfr vout 0
-xraf0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrac0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xraf0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrac0 ra vp sa0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrau0 sa0 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xraf1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrac1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xraf1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrac1 ra vp sa1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrau1 sa1 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xraf2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrac2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xraf2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrac2 ra vp sa2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrau2 sa2 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xraf3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrac3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xraf3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrac3 ra vp sa3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrau3 sa3 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrbf0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrbc0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbf0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrbc0 rb vn sb0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrbu0 sb0 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrbf1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrbc1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbf1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrbc1 rb vn sb1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrbu1 sb1 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrbf2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrbc2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbf2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrbc2 rb vn sb2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrbu2 sb2 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrbf3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrbc3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrbf3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 as=0.406 ad=0.406 ps=3.38 pd=3.38
+xrbc3 rb vn sb3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xrbu3 sb3 vfr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xca da vc ra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcb yb vc rb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58

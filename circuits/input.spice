@@ -96,9 +96,9 @@ xnand_n_nb nand_n_x tune_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * IBIAS is shared with the other input network, so each diode here carries
 * half of the bias output. SEL adds two units to nine at f2, so the
 * triangle's fundamental, and with it LP, has about one amplitude at both
-* edges. Nine units set LP near 62 mV: at 90 mV the OTAs compressed enough to put the
-* transient f0 0.63 to 0.78% below the AC f0, and compression goes with the
-* square of the amplitude.
+* edges. Nine units set LP near 55 mV at tt with 10 uA into IREF: at 90 mV
+* the OTAs compressed enough to put the transient f0 0.63 to 0.78% below the
+* AC f0, and compression goes with the square of the amplitude.
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA a unit
 xdiode_off ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecouple ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the tail's drain kicks

@@ -6,7 +6,8 @@ each failing case that held, its severity, what was done about it, and the test 
 Cases R1 to R13 come from the first round, S1 to S3 from the second. T1 to T14 come from a third round, which
 read the first cut's circuits, benches and CI run as a design review, and then the plan as revised for them.
 U1 to U8 come from a fourth round, which read the revision with the corners, mismatch and the drawn core in the
-same way. Where a U case is still open, its fix column says so.
+same way. Where a U case is still open, its fix column says so. W1 comes from a fifth round, which ran the
+benches with exactly the specified 10 uA reference.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +229,7 @@ same way. Where a U case is still open, its fix column says so.
    * - U7
      - Tuning takes 4.40 mW of 4.5, which leaves nothing for the slice that would hold FCODE 127 at ss_hot.
      - moderate
-     - Open.
+     - The 1.6/0.5 slices hold FCODE 127 at ss_hot with 4.43 mW while tuning at tt.
      - row loop_stability; tune bench's power_mw
    * - U8
      - The supply-ramp start-up was timed from the end of the ramp and clamped to 0, so five of its figures
@@ -237,6 +238,11 @@ same way. Where a U case is still open, its fix column says so.
      - Timed from VDDA reaching 1.71 V and printed unclamped. At the 1.71 V corners the bias is in its band
        0.48 us before that, which the row's lower limit of 0 reads as a miss, so the row is listed.
      - row bias_startup
+   * - W1
+     - Benches fed IREF 10.6 to 11.3 uA; at 10 uA FCODE 127 gave 42.4 MHz at ss_hot.
+     - serious
+     - Exactly 10 uA in every bench; 1.6/0.5 slices, re-centred F DAC.
+     - rows range_low, range_high
 
 Changes from the plan
 ---------------------

@@ -117,7 +117,7 @@ proc ota_main {p inp inn outp outn vtune asense aown} {
     add_row nfet 1 1 [expand [mirrored $half] [dict create \
         p [list vss $vtune ${p}_sp%] n [list vss $vtune ${p}_sn%] \
         cp [list vss $vtune ${p}_scp%] cn [list vss $vtune ${p}_scn%]] ${p}_unit] 1 $pitch
-    add_row nfet 0.8 0.5 [expand [mirrored $half] [dict create \
+    add_row nfet 1.6 0.5 [expand [mirrored $half] [dict create \
         p [list $outn $inp ${p}_sp%] n [list $outp $inn ${p}_sn%] \
         cp [list $aown $inp ${p}_scp%] cn [list $aown $inn ${p}_scn%]] $p] 0 $pitch
     set loads {a lp ln a ln lp a fs lp ln a fr ln lp a lp ln a}
@@ -138,9 +138,9 @@ proc ota_cmfb {p asense aown} {
 # Gin: XP/XN to BP, a tenth of G1
 set block gin
 set half {cp cn p n n p cn cp}
-add_row nfet 0.5 1 [expand $half [dict create \
+add_row nfet 0.55 1 [expand $half [dict create \
     p {vss vf gin_sp%} n {vss vf gin_sn%} cp {vss vf gin_scp%} cn {vss vf gin_scn%}] gin_unit] 1 [u 2.9]
-add_row nfet 0.42 0.5 [expand $half [dict create \
+add_row nfet 0.6 0.5 [expand $half [dict create \
     p {bpn xp gin_sp%} n {bpp xn gin_sn%} cp {ain xp gin_scp%} cn {ain xn gin_scn%}] gin] 0 [u 2.9]
 add_row pfet 5 2 [expand {a lp ln a a ln lp a} [dict create \
     a {vdda ain ain} lp {vdda ain bpp} ln {vdda ain bpn}] gin]
@@ -152,8 +152,8 @@ set block gq
 # are 0.42 wide against 0.5 for the main ones; the fifth element of a device
 # sets its own width within the row.
 add_row nfet 0.5 1 [expand {p n n p} [dict create p {vss vq gq_sp%} n {vss vq gq_sn%}] gq_unit] 1 [u 5.8]
-add_row nfet 0.5 0.5 [expand {cp mp mn cn cn mn mp cp} [dict create \
-    mp {bpn bpn gq_sp%} mn {bpp bpp gq_sn%} cp {aq bpn gq_sp% 0.42} cn {aq bpp gq_sn% 0.42}] gq] 0 [u 2.9]
+add_row nfet 1 0.5 [expand {cp mp mn cn cn mn mp cp} [dict create \
+    mp {bpn bpn gq_sp%} mn {bpp bpp gq_sn%} cp {aq bpn gq_sp% 0.84} cn {aq bpp gq_sn% 0.84}] gq] 0 [u 2.9]
 add_row pfet 3.5 2 [expand {lp ln ln lp} [dict create lp {vdda aq bpp} ln {vdda aq bpn}] gq]
 add_row pfet 2.95 2 [expand {a a a a} [dict create a {vdda aq aq}] gq_diode]
 ota_cmfb gq a1 aq
@@ -167,7 +167,7 @@ ota_main g1 bpp bpn lpp lpn vf a2 a1
 # VAREF replica, IBIAS diode and power-down
 set block misc
 add_row nfet 1 1 {{rep_d vss vf rep_s}} 1
-add_row nfet 0.8 0.5 {{rep_m varef vcmref rep_s}}
+add_row nfet 1.6 0.5 {{rep_m varef vcmref rep_s}}
 add_row pfet 5 1 {{rep_a vdda varef varef}}
 add_row nfet 4 2 {{bias_d vss ibias ibias}}
 add_row nfet 0.5 0.15 {{pd_n vss pd pdb} {off_vf vss pd vf} {off_vq vss pd vq} {off_ib vss pd ibias}}

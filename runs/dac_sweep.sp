@@ -33,8 +33,8 @@ xdacq b0 b1 b2 b3 b4 b5 b6 pd ib_dacq qrefq vcmref vq vdda 0 rodqf_dac_q
 vcopy rcopy 0 0.45
 xcopy xdacf.pgc xdacf.pcas xdacf.pda rcopy vdda 0 xdacf.nt0 xdacf.nt1 xdacf.nt2 xdacf.nb6 xdacf.nt4 xdacf.nt5
 + xdacf.nt6 xdacf.t0 xdacf.sel1 xdacf.sel2 xdacf.sel3 xdacf.sel4 xdacf.sel5 xdacf.sel6 xdacf.nb0 xdacf.nb1
-+ xdacf.nb2 xdacf.nb3 xdacf.pb0 xdacf.pb1 xdacf.pb2 xdacf.pb3 rodqf_dac_array ubase=420 useg0=113 useg1=44
-+ useg2=48 useg3=52 useg4=56 useg5=61 useg6=66 useg7=147
++ xdacf.nb2 xdacf.nb3 xdacf.pb0 xdacf.pb1 xdacf.pb2 xdacf.pb3 rodqf_dac_array ubase=382 useg0=198 useg1=48
++ useg2=52 useg3=56 useg4=61 useg5=66 useg6=72 useg7=300
 
 * Core gate loads: 69 triode units on VF, 2 on VQ
 xlgatef 0 vf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=69 as=0.29 ad=0.29 ps=2.58 pd=2.58

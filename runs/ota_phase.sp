@@ -70,6 +70,8 @@ ac lin 1 40e6 40e6
 let y = (i(vhbp) - i(vhbn))/(v(xp) - v(xn))
 let ph = -180/pi*cph(y)
 echo "ota_gin_excess_deg = $&ph"
+let gin = mag(y)
+set gin = "$&gin"
 alter @vhxp[acmag] = 0
 alter @vhxn[acmag] = 0
 
@@ -115,6 +117,9 @@ echo "ota_g2_excess_deg = $&ph"
 * Integrator quality: gm over the real part of the node admittance. At BP the
 * damping Gq, taken from the standalone copy, is removed first.
 let g2 = mag(y)
+* Gin against a tenth of G1, the ratio that sets the passband gain with Q
+let gin_tenths = 10*$gin/$g1
+echo "gin_over_tenth_g1 = $&gin_tenths"
 let ylp = -(i(vhlp) - i(vhln))/(v(lpp) - v(lpn))
 let ratio_lp = $g1/real(ylp)
 let ratio_bp = g2/($gbp - $gq)

@@ -18,7 +18,10 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
 # start offsets from the AC lock codes; FCODE must end at least MOVED codes from its start
-F_OFFSET, Q_OFFSET, MOVED = 3, 2, 2
+# FCODE starts four codes off, because the loop's own lock point sits one to two codes above the AC lock code
+# (compression at the tuning amplitude and the detector's offset), so three codes above could leave it one
+# code from where it locks.
+F_OFFSET, Q_OFFSET, MOVED = 4, 2, 2
 # the side of the FCODE start alternates over the corners
 START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
 # The record ends one update past the lock row's limit of 8, which that row already fails, so a loop that has

@@ -232,7 +232,7 @@ named, while designing, unless an entry names the CI run.
   at VCMREF by leak resistors.
 - **Tuning amplitude wider than the MIM spread.** The bias reference read 10.6 to 11.3 uA in the benches, because
   the bench's IREF source has 1 Mohm across it, so LP runs from 77.6 to 100.8 mV at f2 over the corners (-14% and
-  +12% about 90 mV). Not changed, since the bench's source is meant to be imperfect.
+  +12% about 90 mV). Not changed at the time; the fourth revision below gives the benches exactly 10 uA.
 - **Transient f0 below the AC f0.** At about 90 mV of LP the OTAs compress enough that the transient f0 sits
   0.79% (tt) and 1.53% (ff_cold) below the AC f0 (tune runs on the first commit of the new input network), over
   the 0.5% of the row f0_transient_vs_ac, and the loop's own lock point sat two codes above the AC lock code, so
@@ -336,3 +336,44 @@ named, while designing, unless an entry names the CI run.
   2.5 us there, so ending the record at 3.0 us gave 1.25 us instead of 1.30, and a 0.5 ns step gave 1.225 us
   (signoff sim of the wake deck with the 0.5 ns limit at ss_cold). The transient keeps its 3.2 us and 0.25 ns,
   and only the lock-code search was made faster.
+
+# Fourth revision: the 10 uA reference and the tuning range
+
+Figures come from `signoff sim` runs of the bench named on the extracted core, one corner a run, unless an entry
+names the CI run. The tables of these attempts are in doc/runs.md under Tuning range at 10 uA.
+
+- **Every bench fed IREF more than 10 uA.** The fixture's source returned its 1 Mohm to VDDA while the pin sits
+  near 0.7 V, so 10.6 to 11.3 uA reached the macro, and the F DAC was centred on that. With exactly 10 uA the lock
+  codes rose by about 20 (FCODE 87 at tt, 119 at ss_cold in the top segment), and in the CI run of 9edf197
+  FCODE 127 gave 42.4 MHz at ss_hot against 52 and the gain at ss_cold read +1.45 dB. Fix: every bench and block
+  run drives exactly 10 uA into IREF, and the circuit was re-centred as below.
+- **The slices ran out of gm at the slow corners.** With a 0.8/0.5 finger VF reached VDDA at about 140 uA of DAC
+  current at ss_hot (42.4 MHz, search runs), while 52 MHz needs about 170 uA. MIMs cut from 20 to 16 um reached
+  56.7 MHz but doubled the lead at ff_cold (Gq 2.41 degrees) and ran ff_hot out of QCODE. A 1/0.35 finger ran
+  ff_cold and ff_hot out of QCODE, since the short finger lowers gm/gout. A bias 10% stronger (11 uA at every
+  output) with the F DAC scaled to match still railed at 47.2 MHz (ss_cold) and 42.3 MHz (ss_hot). Fix: a 1.6/0.5
+  finger in every slice and both DAC replicas, which keeps VF at 1.53 V at FCODE 127 at ss_hot (loops run).
+- **Range and lock codes with the stronger slice.** Fix: the F DAC spans 57 to 182 uA (382 units at code 0, 198 in
+  segment 0, 300 in segment 7, the middle 96 codes at 0.49%), which puts the AC lock codes between 27 (ff_hot) and
+  96 (ss_cold), and the Q DAC's diode grows from 350 to 440 units, which brings ff_hot's QCODE from past 127 to 104.
+- **Passband gain spread with the stronger slice.** With Gin at exactly a tenth of G1 the gain at the held codes ran
+  from +0.19 (ss_cold) to -1.39 dB (ff_cold, tune runs). Gin 6% wider (0.89/0.5 over 0.53/1 halves) moved every
+  corner up by about 0.5 dB but ff_cold, +0.70 to -1.39 dB. Gin's gates sit at the input's common mode, above
+  BP's, so its units ran at a higher Vds (0.115 against 0.098 V at ff_cold) and Gin fell to 0.965 tenths of G1
+  there (AC runs of the core). Fix: halves of a 0.6/0.5 finger over a 0.55/1 unit, 0.95 to 1.09 tenths over the
+  corners (make ota-phase), which gave -0.77 (ss_hot) to +0.20 dB (ff_hot, tune runs).
+- **The lock-code search fell out of its loop on an undone jump.** ngspice's continue leaves a while loop that sits
+  inside an if block altogether, which is where the tune bench includes the search, so the first undone jump (at
+  ss_cold and ff_hot with 10 uA) ended the deck with an error. The test's deck kept the search at the top level and
+  never saw it. Fix: a flag skips the rest of the step, and the test's deck now wraps the search in an if block.
+- **The loop held FCODE one code from its start at tt.** The loop's own lock point sits one to two codes above the AC
+  lock code (compression at the tuning amplitude and the detector's offset), so a start three codes above it
+  moved FCODE from 69 to 68 and the bench failed as no move. Fix: FCODE starts four codes from the AC lock code.
+  At tt the loop then went from 70 to 67 in 7 updates.
+- **No LOCK at ss_cold and ff_cold.** At ss_cold the tuning-mode Q sits over the AC Q (11.09 against 10.30 at the
+  held codes), so after FCODE has risen from 92 to 95 the Q loop lowers QCODE one code an update, 25 to 21, with
+  no LOCK in 9 updates. At ff_cold the loop's own lock point sits three codes over the AC lock code (FCODE 28 to
+  35 in seven updates). Q and gain at the held codes are in their rows (tune runs). Open.
+- **f0_transient_vs_ac at ss_hot.** With Gin's narrow finger LP fell from 52 to 47 mV at ss_hot and the transient
+  f0 read 0.80% under the AC f0 at the held codes (0.33% with the 0.89/0.5 finger), against 0.5%; ss_cold went
+  from -0.61 to -0.42%. Open, listed with the row (tune runs).

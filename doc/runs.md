@@ -11,37 +11,108 @@ bench holds rodqf_core.
 Each block's shortest bench at the crossings that the specification's ranges allow, beside the ss_cold corner
 (ss, -40 C, 1.71 V) that the sign-off already runs: ff_hot_low is ff at 85 C and 1.71 V, ss_cold_rclow is ss at
 -40 C and 1.71 V with res and cap low, ff_hot_rchigh is ff at 85 C and 1.89 V with res and cap high. One run of
-`make crossings` (run folders under build/crossings/) gave:
+`make crossings` (run folders under build/crossings/) on the design with the 1.6/0.5 slices and exactly 10 uA
+into IREF gave:
 
 | Block, bench | Figure | ff_hot_low | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|
-| core, core_op | VF at f0 = 40 MHz, Q = 10 | 0.934 V | 0.955 V | 1.019 V |
-| core, core_op | BP and LP common mode | 0.870, 0.864 V | 0.861, 0.859 V | 0.890, 0.888 V |
-| core, core_op | core current | 0.529 mA | 0.297 mA | 0.642 mA |
-| DACs, dac_sweep | F DAC current at codes 0 and 127 | 72.0, 166.5 uA | 66.2, 156.5 uA | 74.9, 173.0 uA |
-| DACs, dac_sweep | worst F step over the middle 96 codes | 0.56% | 0.55% | 0.55% |
-| DACs, dac_sweep | VF at codes 0 and 127 | 0.855, 1.631 V | 0.880, 1.569 V | 0.867, 1.344 V |
-| input, input_thd | mux on-resistance, IF gain, THD | 225 ohm, -0.28 dB, -84.6 dB | 167 ohm, -0.30 dB, -83.8 dB | 198 ohm, -0.23 dB, -82.2 dB |
+| core, core_op | VF at f0 = 40 MHz, Q = 10 | 0.915 V | 0.923 V | 0.977 V |
+| core, core_op | BP and LP common mode | 0.866, 0.861 V | 0.859, 0.855 V | 0.887, 0.885 V |
+| core, core_op | core current | 0.641 mA | 0.380 mA | 0.775 mA |
+| DACs, dac_sweep | F DAC current at codes 0 and 127 | 59.7, 182.7 uA | 55.1, 172.9 uA | 61.2, 187.1 uA |
+| DACs, dac_sweep | worst F step over the middle 96 codes | 0.57% | 0.56% | 0.56% |
+| DACs, dac_sweep | VF at codes 0 and 127 | 0.820, 1.317 V | 0.850, 1.144 V | 0.859, 1.286 V |
+| input, input_thd | mux on-resistance, IF gain, THD | 228 ohm, -0.31 dB, -84.6 dB | 168 ohm, -0.34 dB, -83.8 dB | 200 ohm, -0.26 dB, -82.2 dB |
 | comparator, comparator_pd | power-down current, precharge time | 0.5 nA, 0.34 us | 0.06 nA, 0.28 us | 0.6 nA, 0.46 us |
-| bias, startup | settling after PD release | 0.161 us | 0.185 us | 0.167 us |
-| standby | analog power-down current | 0.100 uA | 0.003 uA | 0.111 uA |
-| loops | worst servo margin, codes 0 and 127 | 0 (no gain left at code 127) | 71.9 deg | 87.0 deg |
-| loops | worst CM-loop margin, code 0 | 79.9 deg | 71.4 deg | 87.0 deg |
-| loops | worst CM-loop margin, code 127 | 37.3 deg | 18.0 deg | 69.4 deg |
+| bias, startup | settling after PD release | 0.128 us | 0.141 us | 0.129 us |
+| standby | analog power-down current | 0.089 uA | 0.000 uA | 0.123 uA |
+| loops | worst servo margin, codes 0 and 127 | 70.0 deg | 63.2 deg | 84.5 deg |
+| loops | F servo loop gain at code 127 | 28.0 dB | 64.0 dB | 21.2 dB |
+| loops | worst CM-loop margin, code 0 | 84.0 deg | 79.0 deg | 88.8 deg |
+| loops | BP and LP CM-loop margin, code 127 | 40.1, 81.9 deg | 30.6, 58.9 deg | 67.9, 92.2 deg |
 
-Two blocks miss at the crossings, both at the top of the code range. At ff_hot_low the F servo runs out of
-headroom at code 127 (VF 1.63 V against a 1.71 V supply), so its loop gain is gone there. At ss_cold_rclow the BP
-and LP common-mode loops at code 127 keep only 18 and 32 degrees, and at ff_hot_low the BP loop keeps 37 degrees.
-The lock codes sit in the middle of the range, so neither stops the filter from tuning, but both stay listed in
-signoff/pending. The dac_sweep run also prints a step of -1.04% (ff_hot_low) and -1.13% (ff_hot_rchigh) in the
-Q DAC's reference current, which is not monotonic there. Every other figure holds.
+One block misses at the crossings, at the top of the code range: at ss_cold_rclow the BP common-mode loop at
+code 127 keeps 30.6 degrees, and at ff_hot_low 40.1 degrees. The lock codes sit between 27 and 95, so it does
+not stop the filter from tuning, but it stays listed in signoff/pending. The F servo keeps 28 dB of loop gain at
+code 127 at ff_hot_low (VF 1.32 V), where the 0.8/0.5 slices had left it none (VF 1.63 V). The dac_sweep run also
+prints a step of -0.98% (ff_hot_low) and -1.09% (ff_hot_rchigh) in the Q DAC's reference current, which is not
+monotonic there. Every other figure holds.
+
+## Tuning range at 10 uA (signoff sim search, tune, wake, loops)
+
+Runs of the fourth revision, one corner a run, on the extracted core with exactly 10 uA into IREF. The search
+runs are the tune bench's AC lock-code search alone, from a scratch configuration with the same fixture; the
+others are `signoff sim signoff/rodqf.toml BENCH --corner CORNER`.
+
+f0 at FCODE 0 and 127 in MHz and the AC lock codes (FCODE, QCODE). Before is the circuit of 9edf197 with its 0.8/0.5
+slices; after is the design as kept, with the 1.6/0.5 slices, the re-centred F DAC and Gin's narrow finger
+(the tune runs below).
+
+| Corner | Before: code 0, code 127 | Before: lock codes | After: code 0, code 127 | After: lock codes |
+|---|---|---|---|---|
+| tt | 23.66, 51.54 | 87, 63 | 22.29, 62.08 | 66, 56 |
+| ss_cold | 20.87, 42.90 | 119, 49 | 20.61, 53.48 | 96, 23 |
+| ss_hot | 21.47, 42.41 | 102, 51 | 19.88, 58.04 | 84, 33 |
+| ff_cold | 27.78, 56.60 | 57, 81 | 26.48, 68.32 | 32, 77 |
+| ff_hot | 26.88, 60.58 | 53, 106 | 25.82, 77.83 | 27, 104 |
+
+The changes tried for the top of the range, each with the F DAC re-scaled to its current (search runs unless
+named):
+
+| Change | f0 at code 127, ss_cold and ss_hot | What decided |
+|---|---|---|
+| MIMs 16.4 and 17.1 um instead of 20 | 57.3, 56.7 MHz | lead at ff_cold 1.57 (Gin) and 2.41 degrees (Gq); QCODE past 127 at ff_hot; not kept |
+| slice finger 1/0.35 | under 52, 48.6 MHz | QCODE past 127 at ff_cold and ff_hot; not kept |
+| bias outputs at 11 uA, 0.8/0.5 slices | 47.2, 42.3 MHz | VF at the rail; tune runs: tt and ff_hot moved FCODE one code, ss_cold +1.20 dB without LOCK; not kept |
+| slice finger 1.6/0.5 | 53.48, 58.04 MHz | kept |
+
+With the 1.6/0.5 finger and Gin at exactly a tenth of G1 the tune runs gave a gain at the held codes of -0.52
+(tt), +0.19 (ss_cold), -0.56 (ss_hot), -1.39 (ff_cold) and -0.55 dB (ff_hot). Gin 6% wider in the slices'
+proportion (0.89/0.5 over 0.53/1 halves) gave -0.13, +0.70, -0.04, -1.39 and -0.32 dB, since Gin fell to 0.965
+tenths of G1 at ff_cold (doc/failures.md). The tune runs of the design as kept, with Gin's halves of a 0.6/0.5
+finger over a 0.55/1 unit:
+
+| Corner | Start, held FCODE | Start, held QCODE | Updates | f0 error | Q | Gain | f0_transient_vs_ac | Power | LP at f1, f2 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 70, 67 | 54, 52 | 7 | +0.28% | 9.80 | -0.12 dB | -0.19% | 4.43 mW | 55.0, 55.4 mV |
+| ss_cold | 92, 96 | 25, 21 | 9, no LOCK | +0.24% | 10.30 | +0.02 dB | -0.42% | 3.45 mW | 49.2, 48.5 mV |
+| ss_hot | 88, 84 | 31, 29 | 8 | +0.37% | 9.82 | -0.77 dB | -0.80% | 4.04 mW | 47.2, 45.1 mV |
+| ff_cold | 28, 35 | 79, 78 | 9, no LOCK | +0.66% | 9.78 | -0.12 dB | -0.44% | 4.74 mW | 61.1, 60.5 mV |
+| ff_hot | 31, 27 | 102, 102 | 6 | +0.01% | 9.61 | +0.20 dB | -0.23% | 5.35 mW | 67.5, 60.9 mV |
+
+The AC lock codes are in the first table. At ss_cold the loop raises FCODE from 92 to 95 in three updates and then lowers QCODE one
+code an update from 25 to 21, with one more FCODE step to 96 between, to the record's end, since the tuning-mode
+Q sits over the AC Q there (11.09 against 10.30). At ff_cold
+FCODE walks up for seven updates to 35, three codes over the AC lock code, with the A window's phase at -43.5
+degrees, so the loop's own lock point sits there; f0 is 0.66% high at the held codes. The lock transients took
+29.0 to 36.8 CPU minutes each with the five runs beside one another on the machine.
+
+With Gin's halves at 0.89/0.5 over 0.53/1, one run a corner of wake, loops, startup and standby, at each
+corner's own lock codes from the search, gave:
+
+| Corner | Wake-up | Worst loop margin | F servo at code 127: VF, loop gain | BP CM loop at code 127 | PD release | Power-down current |
+|---|---|---|---|---|---|---|
+| tt | 0.650 us | 60.97 deg | 1.15 V, 54.8 dB | 60.97 deg | 0.133 us | 0.033 uA |
+| ss_cold | 0.525 us | 50.96 deg | 1.14 V, 63.9 dB | 50.96 deg | 0.149 us | 0.000 uA |
+| ss_hot | 0.475 us | 50.78 deg | 1.53 V, 28.0 dB | 50.78 deg | 0.135 us | 8.78 uA |
+| ff_cold | 0.550 us | 69.06 deg | 1.00 V, 62.0 dB | 69.06 deg | 0.132 us | 0.030 uA |
+| ff_hot | 0.650 us | 57.22 deg | 1.29 V, 21.2 dB | 57.22 deg | 0.130 us | 0.123 uA |
+
+With Gin's halves at 0.6/0.5 over 0.55/1, the loops bench gave a worst margin of 50.46 degrees at ss_cold and
+50.30 at ss_hot (both the BP common-mode loop at code 127), and the wake bench 0.775 us at ss_cold; the other
+corners of these benches were not rerun before the CI run.
+
+The power-down current is judged at ff_hot alone. At ss_hot, with IREF delivering nothing and the pin left to
+itself, the analog blocks draw 8.78 uA in power-down; the circuit of 9edf197 gave the same with the same bench, so
+it is not a change of this revision. It is listed in signoff/pending.
 
 ## Common-mode loops with a smaller CMFB, not kept (signoff sim loops)
 
 Phase margins of the BP and LP common-mode loops in degrees at FCODE 0 and 127, from the loops bench (schematic
 core body with the drawn core's wiring capacitors), one run a corner, with the crossings from runs/crossings.toml.
-The last column is the BP loop at code 127 of the design as kept. The change was reverted after the CI run of
-d7df884 (passband gain and lock code, see doc/failures.md), so the crossings table above holds for the design.
+The last column is the BP loop at code 127 of the design then kept, with the 0.8/0.5 slices. The change was
+reverted after the CI run of d7df884 (passband gain and lock code, see doc/failures.md); the crossings table
+above gives the design as it is now.
 
 | Corner | BP, code 0 | LP, code 0 | BP, code 127 | LP, code 127 | BP, code 127 before |
 |---|---|---|---|---|---|
@@ -206,25 +277,29 @@ That is an estimate; no 2-core run was made.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
-DRC is clean in Magic and KLayout, LVS matches (216 devices and 14 ports), and the extraction holds 1534 fF of
-wiring. The core is 39,291 um2. Each node's MIM is sized so that the node keeps the schematic's capacitance with
-the drawn wiring (about 173 fF on BP and 130 fF on LP a side). The picture is doc/rodqf_core.png.
+DRC is clean in Magic and KLayout, LVS matches (216 devices and 14 ports), and the extraction holds 1556 fF of
+wiring. The core is 39,906 um2 with the 1.6/0.5 slices of the fourth revision. Each node's MIM is sized so that
+the node keeps the schematic's capacitance with the drawn wiring (176 and 177 fF on BP and 131 and 134 fF on
+LP). The picture is doc/rodqf_core.png.
 
 ## Transconductor excess phase on the extracted core (make ota-phase)
 
 Phase at 40 MHz against an ideal -gm with the core centred at f0 = 40 MHz and Q = 10, in degrees (negative is a
 lead). The limit of each line is 0.5 degrees. Gq is measured on the bench's own schematic copy.
 
-| Corner | Gin | G1 | G2 | Gq |
-|---|---|---|---|---|
-| tt | -0.32 | -0.22 | -0.29 | -0.35 |
-| ss_cold | -0.04 | 0.03 | -0.03 | 0.02 |
-| ss_hot | 0.02 | 0.03 | -0.03 | -0.04 |
-| ff_cold | -0.79 | -0.53 | -0.59 | -0.77 |
-| ff_hot | -0.55 | -0.45 | -0.52 | -0.73 |
+| Corner | Gin | G1 | G2 | Gq | Gin over a tenth of G1 |
+|---|---|---|---|---|---|
+| tt | -0.53 | -0.58 | -0.61 | -0.62 | 1.017 |
+| ss_cold | -0.36 | -0.30 | -0.32 | -0.16 | 0.974 |
+| ss_hot | -0.31 | -0.37 | -0.39 | -0.31 | 0.949 |
+| ff_cold | -0.79 | -0.80 | -0.83 | -1.00 | 1.067 |
+| ff_hot | -0.62 | -0.79 | -0.82 | -0.96 | 1.088 |
 
-The fast corners lead by up to 0.79 degrees. The integrators' gm/gout stays between 43 and 84, above the 40 that
-the Q loop needs.
+These are the slices of the fourth revision: 1.6/0.5 fingers in G1, G2 and Gq, whose wider finger leads 0.2 to
+0.4 degrees more than the 0.8/0.5 finger did (-0.32 to -0.79 degrees at tt and the fast corners before), and
+Gin's halves of a 0.6/0.5 finger over a 0.55/1 unit. tt and the fast corners lead by 0.53 to 1.00 degrees. The
+integrators' gm/gout stays between 41 and 84, above the 40 that the Q loop needs. The tuned f0, Q and gain at
+the held codes are in the tune runs under Tuning range at 10 uA.
 
 ## Phase paths (make phase-sine, make input-amplitude)
 
@@ -233,6 +308,8 @@ The same 42.05 MHz sine into both paths, without mismatch, gives a phase error o
 is under 0.2 degrees. The phase bench's means of +1.4 to +2.3 degrees (and -1.6 at ss_hot) come from the
 replica's waveform and its input network. With the reference integrators charged from IREF, LP is 87.2 mV at f1
 and 88.1 mV at f2 at tt (input_amplitude), and runs from 77.6 to 100.8 mV at f2 over the corners.
+Those figures predate the triangle of nine units and the exact 10 uA into IREF; the tune runs of the fourth
+revision give LP of 48 to 63 mV (Tuning range at 10 uA). input_amplitude was not rerun on them.
 
 # First cut
 
