@@ -41,49 +41,50 @@ picture is generated from that GDS by `make layout-picture` (layout/render.py).
 
 ## Results
 
-The table gives the figures of the CI run of this revision (`.ci/run` on a clean clone of ef409fc with an empty
+The table gives the figures of the CI run of this revision (`.ci/run` on a clean clone of b08e63f with an empty
 HOME, rows of `signoff run signoff/rodqf.toml`). The From column names the netlist. The core is the extracted
 layout wherever a bench holds rodqf_core (the tune bench prints core_extracted = 1 from its netlist, although
 signoff's own table calls those rows schematic), and every other block is a schematic. The controller's RTL runs
-in d_cosim. Open rows are listed in signoff/pending with their reasons.
+in d_cosim. The bench drives exactly 10 uA into IREF. Open rows are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt, lock: updates to LOCK | at most 8 | 5 | 9, no LOCK | 7 | 7 | 7 | extracted core | open |
-| start, held and AC lock FCODE | | 69, 67, 66 | 105, 109, 108 | 85, 83, 82 | 34, 38, 37 | 37, 33, 34 | extracted core | |
-| f0 error | within 2% | +0.51% | +0.87% | +0.17% | +0.46% | -0.21% | extracted core | met |
-| q | 9.0 to 11.0 | 9.87 | 9.86 | 9.80 | 9.97 | 9.88 | extracted core | met |
-| gain | within 1 dB | +0.09 dB | +0.94 dB | +0.06 dB | -0.86 dB | -0.11 dB | extracted core | met |
-| f0_transient_vs_ac | within 0.5% | -0.38% | -1.22% | -0.20% | -0.35% | -0.30% | extracted core | open |
-| power while tuning | at most 4.5 mW | 4.40 mW |  |  |  |  | extracted core | met |
-| range_low | at most 28 MHz | 25.84 MHz |  |  |  |  | extracted core | met |
-| range_high | at least 52 MHz | 56.62 MHz |  |  |  |  | extracted core | met |
-| wake_up | at most 2 us | 0.700 us | 1.300 us | 1.250 us | 0.600 us | 0.675 us | extracted core | met |
+| lock_tt, lock: updates to LOCK | at most 8 | 7 | 9, no LOCK | 8 | 9, no LOCK | 6 | extracted core | open |
+| start, held and AC lock FCODE | | 70, 67, 66 | 92, 96, 96 | 88, 84, 84 | 28, 35, 32 | 31, 27, 27 | extracted core | |
+| f0 error | within 2% | +0.28% | +0.24% | +0.37% | +0.66% | +0.01% | extracted core | met |
+| q | 9.0 to 11.0 | 9.80 | 10.30 | 9.82 | 9.78 | 9.61 | extracted core | met |
+| gain | within 1 dB | -0.12 dB | +0.02 dB | -0.77 dB | -0.12 dB | +0.20 dB | extracted core | met |
+| f0_transient_vs_ac | within 0.5% | -0.19% | -0.42% | -0.80% | -0.44% | -0.23% | extracted core | open |
+| power while tuning | at most 4.5 mW | 4.43 mW |  |  |  |  | extracted core | met |
+| range_low: f0 at FCODE 0 | at most 28 MHz | 22.29 MHz | 20.61 MHz | 19.88 MHz | 26.48 MHz | 25.82 MHz | extracted core | met |
+| range_high: f0 at FCODE 127 | at least 52 MHz | 62.08 MHz | 53.48 MHz | 58.04 MHz | 68.32 MHz | 77.83 MHz | extracted core | met |
+| wake_up | at most 2 us | 0.650 us | 0.775 us | 0.475 us | 0.575 us | 0.650 us | extracted core | met |
 | pd_current | at most 2 uA |  |  |  |  | 0.12 uA | schematic | met |
 | bias_startup, PD release | 0 to 1 us | 0.133 us | 0.149 us | 0.135 us | 0.132 us | 0.130 us | schematic | met |
 | bias_startup, supply ramp from VDDA at 1.71 V | 0 to 1 us | +0.019 us | -0.476 us | -0.477 us | +0.467 us | +0.469 us | schematic | open |
-| phase_error, mean less and plus 3 sigma of 10 samples | within 3 deg | -4.00, 6.35 | -8.84, 9.68 | -6.19, 5.58 | -4.90, 6.40 | -9.19, 8.90 | schematic | open |
-| cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 16.1 dB | 10.6 dB | 13.8 dB | 4.2 dB | 9.4 dB | extracted core | open |
-| loop_stability, worst margin | at least 45 deg | 56.8 deg | 42.5 deg | 0.0 deg | 66.9 deg | 59.1 deg | schematic with the core's extracted wiring | open |
-| im3 (stretch) | at most -40 dBc | -32.8 dBc | -24.0 dBc | -33.1 dBc | -28.0 dBc | -36.4 dBc | extracted core | open |
-| lock transient, CPU minutes | at most 10 | 14.54 | 19.56 | 17.60 | 18.83 | 17.44 | | open |
+| phase_error, mean less and plus 3 sigma of the samples with a value | within 3 deg | -5.40, 8.18 | -8.91, 9.76 | -6.41, 5.89 (9) | -2.48, 5.48 (9) | -10.34, 10.11 | schematic | open |
+| cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 8.7 dB | 9.9 dB | 16.5 dB | 4.6 dB | 8.4 dB | extracted core | open |
+| loop_stability, worst margin | at least 45 deg | 60.7 deg | 50.5 deg | 50.3 deg | 68.9 deg | 57.0 deg | schematic with the core's extracted wiring | met |
+| im3 (stretch) | at most -40 dBc | -31.9 dBc | -27.7 dBc | -36.6 dBc | -23.3 dBc | -33.0 dBc | extracted core | open |
+| lock transient, CPU minutes | at most 10 | 31.81 | 34.14 | 32.48 | 36.60 | 28.24 | | open |
 
-The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE three
-codes from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two
-codes off. It fails when the loop moves FCODE by less than two codes. At four corners the loop locks in 5 to 7
-updates. The record ends one update past the row's limit of 8, 9.87 us in. At ss_cold the loop reaches FCODE 109
-in four updates and then walks QCODE down one code an update (44 to 40), since the OTAs compress at the tuning
-amplitude and the tuning-mode Q sits above the AC Q there, so no LOCK comes within the record. The same
-compression puts the transient f0 1.22% under the AC f0 at ss_cold. The F servo has no loop gain at FCODE 127 at
-ss_hot, which gives the 0 degrees of loop_stability, and the BP common-mode loop at FCODE 127 keeps 42.5 degrees
-at ss_cold. The attempts made on these rows and not kept are described in doc/failures.md with their runs. The
-supply-ramp start-up is now timed from VDDA reaching 1.71 V and printed as it is. At the 1.71 V corners the bias
-is in its 5% band 0.48 us before that, which the row's lower limit of 0 reads as a miss. The drawn core passes DRC
-in Magic and KLayout and matches in LVS.
+The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE four codes
+from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two codes off.
+It fails when the loop moves FCODE by less than two codes. At three corners the loop locks in 6 to 8 updates. The
+record ends one update past the row's limit of 8, 9.87 us in. At ss_cold the loop raises FCODE from 92 to 95 and
+then lowers QCODE one code an update (25 to 21), since the OTAs compress at the tuning amplitude and the
+tuning-mode Q sits above the AC Q there, so no LOCK comes within the record. At ff_cold the loop walks FCODE from
+28 to 35, three codes over the AC lock code, where its own lock point sits. At ss_hot, where LP is smallest (47
+mV), the transient f0 sits 0.80% under the AC f0. Two of the 50 phase runs (ss_hot and ff_cold, sample 4) gave no
+value, since PHASE flipped twice in the slide; the phase figures are the mean and sample standard deviation of the
+other samples' post.log figures, computed for this table, their count in brackets. The attempts made on these rows
+and not kept are described in doc/failures.md with their runs. The supply-ramp start-up is timed from VDDA reaching
+1.71 V and printed as it is. At the 1.71 V corners the bias is in its 5% band 0.48 us before that, which the row's
+lower limit of 0 reads as a miss. The drawn core passes DRC in Magic and KLayout and matches in LVS.
 
-CI took 27.5 minutes and 205 CPU minutes on 8 cores in this run, against 30 minutes and 150 CPU minutes. The lock
-transients took 88 of those CPU minutes, and their time is set by the edges that each REF_LO period carries at
-the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md).
+CI took 43.7 minutes and 326 CPU minutes on 8 cores in this run, against 30 minutes and 150 CPU minutes. The
+lock transients took 163 of those CPU minutes, and their time is set by the edges that each REF_LO period carries
+at the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md).
 
 ## Ports
 
@@ -124,7 +125,7 @@ Run the main job, the lock bench at the typical corner:
 
     make tune
 
-It takes about 15 to 20 CPU minutes, most of them in the lock transient (the controller's RTL in d_cosim around the
+It takes about 30 to 35 CPU minutes, most of them in the lock transient (the controller's RTL in d_cosim around the
 transistor macro), and prints its figures at the end. Its progress shows in the run folder
 build/signoff/rodqf.sim.tune/spec/tune/tt/: search.log appears when the lock-code search has ended, tran.log when
 the lock transient has ended and held.log when the AC run at the held codes has ended. command.log holds the
@@ -135,7 +136,7 @@ Run the tests:
     make test
 
 `make signoff` runs the whole sign-off of both configurations (every bench at every corner), and `.ci/run`
-does all of it as CI does, in about 28 minutes on 8 cores, and prints the CPU time of each configuration. Open items are listed in signoff/pending.
+does all of it as CI does, in about 44 minutes on 8 cores, and prints the CPU time of each configuration. Open items are listed in signoff/pending.
 
 ## Layout of the repository
 

@@ -254,26 +254,29 @@ run of the phase bench cannot end earlier either.
 ## CI run time (.ci/run)
 
 .ci/run prints the CPU time of each sign-off configuration and of the whole run, children included, with the
-machine's core count and load average. Its run on a clean clone of ef409fc with ../shared beside it and an empty
-HOME, on 8 cores with no other work on the machine (load average at the end 3.3, 5.9 and 6.6), gave:
+machine's core count and load average. Its run on a clean clone of b08e63f (the fourth revision) with ../shared
+beside it and an empty HOME, on 8 cores with no other work on the machine (load average at the end 2.6, 4.9 and
+6.5), gave:
 
 | Part | CPU minutes | Minutes | Line of the budget |
 |---|---|---|---|
-| signoff run signoff/rodqf.toml | 203.2 | 27.0 | |
-| of which the five lock transients (lock_cpu_min) | 87.9 | | 50 |
-| of which everything else in rodqf.toml | 115.3 | | 75 (searches and held runs 10, phase 40, wake 10, the rest 15) |
-| signoff run signoff/rodqf_core.toml | 2.0 | 0.3 | |
-| CI in all | 205.3 | 27.5 | 150, with 25 kept for the model, logic and flow benches |
+| signoff run signoff/rodqf.toml | 323.4 | 43.1 | |
+| of which the five lock transients (lock_cpu_min) | 163.3 | | 50 |
+| of which everything else in rodqf.toml | 160.1 | | 75 (searches and held runs 10, phase 40, wake 10, the rest 15) |
+| signoff run signoff/rodqf_core.toml | 2.3 | 0.4 | |
+| CI in all | 325.9 | 43.7 | 150, with 25 kept for the model, logic and flow benches |
 
-The lock transients took 14.54 (tt), 19.56 (ss_cold), 17.60 (ss_hot), 18.83 (ff_cold) and 17.44 CPU minutes
-(ff_hot), with 98,958 to 133,304 time points each. A second clean-clone run, of 9e00dc6, which changes only
-documents and reason texts, gave the same figures in 201.0 CPU minutes and 26.9 minutes, with lock transients of
-13.87 to 19.37 CPU minutes. The run of 09c5dda took 265 CPU minutes and 41 minutes. The
-saving comes from the lock record ending one update past the row's limit and from the lock-code searches of the
-tune and wake benches, which now set the code bits by alter with strides instead of reloading the netlist for
-every code. CI is 55 CPU minutes over its budget, most of it in the lock transients and the phase bench. Shared
-evenly over two cores the same work would take about 103 minutes, inside CI's two hours but with little margin.
-That is an estimate; no 2-core run was made.
+The lock transients took 31.81 (tt), 34.14 (ss_cold, no LOCK), 32.48 (ss_hot), 36.60 (ff_cold, no LOCK) and
+28.24 CPU minutes (ff_hot), with 108,345 to 142,280 time points each. The run of ef409fc took 205.3 CPU minutes
+and 27.5 minutes, with lock transients of 14.54 to 19.56 CPU minutes over 98,958 to 133,304 time points, about
+8.8 ms a point; these took 15.0 to 15.6 ms a point. The same 3 us of the lock transient at ss_cold, run by hand
+with ngspice on the two tune decks with two runs on the machine, took 12.9 ms a point on the circuit of 9edf197
+and 13.3 ms a point on this one (294 and 300 s for 22,774 and 22,643 points), and at tt the project's former IREF
+source (10 uA with 1 Mohm across it) against the exact 10 uA gave 10.9 against 11.4 ms a point. So most of the
+rise comes from the machine running the same decks about 1.45 times slower than in the run of ef409fc, and the
+rest from the longer records of the corners that take 8 or 9 updates. Shared evenly over two cores the same work
+would take about 163 minutes, over CI's two hours; that is an estimate, and no 2-core run was made. The run of
+9edf197, with the exact 10 uA and the circuit before this revision, ended after 45.6 minutes.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
