@@ -38,7 +38,7 @@ def hold_run(folder, name, fcode, qcode, settings, vdd, vdd_digital):
     deck = tune.write_deck(run, "tune_tran.sp", "tran.cir", {"fcode": fcode, "qcode": qcode},
                            [f"let stop_time = {STOP_S}", "let stop_at_lock = 0", *tune.TRAN_STEP, *settings])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tune.ngspice(run, deck, 45)
+    tune.ngspice(run, deck, tune.HANG_MINUTES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = tune.analyse_transient(run, vdd, vdd_digital)
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

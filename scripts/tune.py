@@ -22,6 +22,8 @@ F1, F2, F0 = 38.05e6, 42.05e6, 40.0e6
 # (compression at the tuning amplitude and the detector's offset), so three codes above could leave it one
 # code from where it locks.
 F_OFFSET, Q_OFFSET, MOVED = 4, 2, 2
+# the lock transient's guard against a hung ngspice run, in minutes
+HANG_MINUTES = 110
 # the side of the FCODE start alternates over the corners
 START_SIDE = {"tt": 1, "ss_cold": -1, "ss_hot": 1, "ff_cold": -1, "ff_hot": 1}
 # The record ends one update past the lock row's limit of 8, which that row already fails, so a loop that has
@@ -127,8 +129,9 @@ def transient(folder, vdd, vdd_digital):
     deck = write_deck(folder, "tune_tran.sp", "tran.cir", {},
                       [f"let stop_time = {STOP_S}", "let stop_at_lock = 1", *TRAN_STEP])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK
-    ngspice(folder, deck, 45)
+    # a guard against a hung run only; the transient's length is set by STOP_S and the stop at LOCK.
+    # It sits far over the 30 to 40 minutes that the transient takes on a loaded 8-core machine.
+    ngspice(folder, deck, HANG_MINUTES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = analyse_transient(folder, vdd, vdd_digital)
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

@@ -379,3 +379,8 @@ names the CI run. The tables of these attempts are in doc/runs.md under Tuning r
 - **f0_transient_vs_ac at ss_hot.** With Gin's narrow finger LP fell from 52 to 47 mV at ss_hot and the transient
   f0 read 0.80% under the AC f0 at the held codes (0.33% with the 0.89/0.5 finger), against 0.5%; ss_cold went
   from -0.61 to -0.42%. Open, listed with the row (tune runs).
+- **The lock transient's wall-clock guard ended runs on a loaded machine.** tune.py stopped ngspice after 45
+  minutes as a guard against a hung run, and the bench after 60. With the lock transient at 28 to 37 CPU minutes
+  on this machine, a clean-clone CI run of 8433890 beside two more tune runs had every lock transient but
+  ff_hot's cut at 45 minutes, so those rows gave no value. Fix: the guard is 110 minutes and the bench's 120, far
+  over a loaded run; the transient's length is still set by its update count and the stop at LOCK.
