@@ -12,7 +12,7 @@ Each block's shortest bench at the crossings that the specification's ranges all
 (ss, -40 C, 1.71 V) that the sign-off already runs: ff_hot_low is ff at 85 C and 1.71 V, ss_cold_rclow is ss at
 -40 C and 1.71 V with res and cap low, ff_hot_rchigh is ff at 85 C and 1.89 V with res and cap high. One run of
 `make crossings` (run folders under build/crossings/) on the design with the 1.6/0.5 slices and exactly 10 uA
-into IREF gave:
+into IREF, with Gin's halves still at 0.89/0.5 over 0.53/1 (before its narrow finger; not rerun since), gave:
 
 | Block, bench | Figure | ff_hot_low | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|
