@@ -229,7 +229,7 @@ benches with exactly the specified 10 uA reference.
    * - U7
      - Tuning takes 4.40 mW of 4.5, which leaves nothing for the slice that would hold FCODE 127 at ss_hot.
      - moderate
-     - The 1.6/0.5 slices hold FCODE 127 at ss_hot with 4.43 mW while tuning at tt.
+     - The 1.6/0.5 slices hold FCODE 127 at ss_hot with 4.43 mW while tuning at tt (CI run of b08e63f).
      - row loop_stability; tune bench's power_mw
    * - U8
      - The supply-ramp start-up was timed from the end of the ramp and clamped to 0, so five of its figures
@@ -239,7 +239,7 @@ benches with exactly the specified 10 uA reference.
        0.48 us before that, which the row's lower limit of 0 reads as a miss, so the row is listed.
      - row bias_startup
    * - W1
-     - Benches fed IREF 10.6 to 11.3 uA; at 10 uA FCODE 127 gave 42.4 MHz at ss_hot.
+     - Benches fed IREF 10.6 to 11.3 uA; at 10 uA FCODE 127 gave 42.4 MHz at ss_hot (CI run of 9edf197).
      - serious
      - Exactly 10 uA in every bench; 1.6/0.5 slices, re-centred F DAC.
      - rows range_low, range_high

@@ -27,7 +27,7 @@ with the filter still tuned.
 
 Each DAC's servo holds the transconductance of a replica slice pair, biased at VCMREF plus and minus a step
 taken from VDDA, at the DAC current, so f0 at a code moves only with VDDA and the MIM capacitors. The F DAC steps
-0.49% over its middle 96 codes and 1.5 to 3.2% outside them. The Q DAC runs on a copy of the F DAC's current, so
+0.49% over its middle 96 codes and 1.5 to 3.2% outside them, by its unit counts. The Q DAC runs on a copy of the F DAC's current, so
 QCODE sets Gq as a fraction of G1 and G2. The reference triangles that drive the filter while tuning are charged
 from IREF, with a larger current at the upper band edge, so that LP has one amplitude at both edges.
 

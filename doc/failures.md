@@ -342,13 +342,11 @@ named, while designing, unless an entry names the CI run.
 Figures come from `signoff sim` runs of the bench named on the extracted core, one corner a run, unless an entry
 names the CI run. The tables of these attempts are in doc/runs.md under Tuning range at 10 uA.
 
-- **Every bench fed IREF more than 10 uA.** The fixture's source returned its 1 Mohm to VDDA while the pin sits
-  near 0.7 V, so 10.6 to 11.3 uA reached the macro, and the F DAC was centred on that. With exactly 10 uA the lock
-  codes rose by about 20 (FCODE 87 at tt, 119 at ss_cold in the top segment), and in the CI run of 9edf197
-  FCODE 127 gave 42.4 MHz at ss_hot against 52 and the gain at ss_cold read +1.45 dB. The Q of 8.55 that the
-  loop held from QCODE 25 did not show there: the bench starts QCODE two codes from its AC lock code (49), and the
-  loop held FCODE 119 and QCODE 46 with a Q of 10.47 (tune run). Fix: every bench and block run drives exactly
-  10 uA into IREF, and the circuit was re-centred as below.
+- **Every bench fed IREF more than 10 uA.** The fixture's source returned its 1 Mohm to VDDA, so 10.6 to 11.3 uA
+  reached the pin. At exactly 10 uA (CI run of 9edf197) FCODE 127 gave 42.4 MHz at ss_hot and the ss_cold gain
+  +1.45 dB. The issue's Q of 8.55 did not show, since the bench starts QCODE two codes from its AC lock code (49)
+  and the loop held QCODE 46 with Q 10.47 (tune run). Fix: exactly 10 uA in every bench and block run, and the
+  circuit re-centred as below.
 - **The slices ran out of gm at the slow corners.** With a 0.8/0.5 finger VF reached VDDA at about 140 uA of DAC
   current at ss_hot (42.4 MHz, search runs), while 52 MHz needs about 170 uA. MIMs cut from 20 to 16 um reached
   56.7 MHz but doubled the lead at ff_cold (Gq 2.41 degrees) and ran ff_hot out of QCODE. A 1/0.35 finger ran

@@ -277,6 +277,9 @@ rise comes from the machine running the same decks about 1.45 times slower than 
 rest from the longer records of the corners that take 8 or 9 updates. Shared evenly over two cores the same work
 would take about 163 minutes, over CI's two hours; that is an estimate, and no 2-core run was made. The run of
 9edf197, with the exact 10 uA and the circuit before this revision, ended after 45.6 minutes.
+A second clean-clone run, of 571c16c (the hang guard and documents), gave the same figures in 318.4 CPU minutes
+and 43.2 minutes. Both runs are over the budget's 150 CPU minutes and 30 minutes, and over what a 2-core machine
+can finish within CI's two hours; the row ci_cpu_time in signoff/pending holds it.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
