@@ -3,8 +3,8 @@
 * Each servo drives a replica slice pair, one side at VCMREF + dV and one at VCMREF - dV, and sets the
 * triode gate (VF or VQ) so that the pair's current difference equals the DAC current. The slices are the
 * core's own, so gm = I_DAC / (2 dV N) for N slices a side, and dV = VDDA/18 comes from a resistor ratio.
-* f0 at a code then moves only with VDDA, the capacitors and what the slice's gm at a large step leaves
-* over the corners.
+* f0 at a code then depends mainly on VDDA and the capacitors; what the slice's gm at a large step leaves
+* over process and temperature still moves it, so the filter is tuned again after a change of temperature.
 *
 * Servo, the same in both DACs:
 *   side A (gate VP) sinks I_A from node RA, side B (gate VN) sinks I_B from node RB

@@ -26,7 +26,8 @@ with the filter still tuned.
 ```
 
 Each DAC's servo holds the transconductance of a replica slice pair, biased at VCMREF plus and minus a step
-taken from VDDA, at the DAC current, so f0 at a code moves only with VDDA and the MIM capacitors. The F DAC steps
+taken from VDDA, at the DAC current, so f0 at a code depends mainly on VDDA and the MIM capacitors, but it still
+moves with temperature, and the filter is tuned again after the temperature has changed. The F DAC steps
 0.49% over its middle 96 codes and 1.5 to 3.2% outside them, by its unit counts. The Q DAC runs on a copy of the F DAC's current, so
 QCODE sets Gq as a fraction of G1 and G2. The reference triangles that drive the filter while tuning are charged
 from IREF, with a larger current at the upper band edge, so that LP has one amplitude at both edges.
@@ -68,6 +69,10 @@ in d_cosim. The bench drives exactly 10 uA into IREF. Open rows are listed in si
 | im3 (stretch) | at most -40 dBc | -31.9 dBc | -27.7 dBc | -36.6 dBc | -23.3 dBc | -33.0 dBc | extracted core | open |
 | lock transient, CPU minutes | at most 10 | 31.81 | 34.14 | 32.48 | 36.60 | 28.24 | | open |
 
+The wake-up runs use ngspice's device bypass, and at ss_hot a run without it settles later (0.775 us against
+0.475 us, Block runs outside CI, Wake-up and device bypass), so that figure is not a bound. The other corners
+were not run without bypass.
+
 The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE four codes
 from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two codes off.
 It fails when the loop moves FCODE by less than two codes. At three corners the loop locks in 6 to 8 updates. The
@@ -93,7 +98,7 @@ at the tight time-step tolerance that the controller's XSPICE devices impose (do
 | VDDA, VSS | supply | analog supply (1.71 to 1.89 V) and ground |
 | VDDD | supply | controller supply, kept on in power-down |
 | INP, INN | in | IF input, AC coupled, from a 200 ohm differential source |
-| OUTP, OUTN | out | bandpass output at VCMREF into the next stage |
+| OUTP, OUTN | out | bandpass output at VCMREF into the next stage's input; the figures hold for 50 fF a side, with a Gin-sized gate pair besides on the core's own benches |
 | IREF | in | 10 uA bias reference |
 | REF_LO, REF_HI | in | 50% squares at 38.05 and 42.05 MHz; REF_LO also clocks the controller |
 | REF_LO_M45, REF_HI_M135 | in | -45 degree copy of REF_LO, -135 degree copy of REF_HI |

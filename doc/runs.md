@@ -405,3 +405,17 @@ At the slow corners, where the supply ends at 1.71 V, VDDA reaches 1.71 V only a
 VCMREF has settled, so case B reads -0.48 us. The row bias_startup (0 to 1 us) is therefore missed at ss_cold and
 ss_hot. The run printed "row bias_startup, missed on the schematic: -0.476781 us (at least 0, at most 1) at ss_hot;
 10 values from -0.47678 to 0.46903, 2 outside". The row is listed in signoff/pending with these figures.
+
+## Wake-up and device bypass (signoff sim wake at ss_hot)
+
+The wake bench runs its transient with `option klu bypass=1`. The same deck with `bypass=0` and nothing else
+changed (build/sb/benches/wake_nob.sp, a scratch copy, not kept) and the bench as it is were each run once with
+`signoff sim ... wake --corner ss_hot -j 1` on the extracted core, one after the other on an idle machine (run
+folders build/s/wake_nob_sshot and build/s/wake_byp_sshot). Both searches found FCODE 84 and QCODE 33.
+
+| Device bypass | OUTP, OUTN common mode in power-down (0.19 us) | Common mode at 0.6 us | Envelope at the end | wake_up | CPU s |
+|---|---|---|---|---|---|
+| on (the bench) | 0.875 V | 0.826 V | 47.1 mV | 0.475 us | 269 |
+| off | 0.389 V | 0.768 V | 46.3 mV | 0.775 us | 293 |
+
+The other corners were not run without bypass.
