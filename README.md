@@ -89,7 +89,9 @@ lower limit of 0 reads as a miss. The drawn core passes DRC in Magic and KLayout
 
 CI took 43.7 minutes and 326 CPU minutes on 8 cores in this run, against 30 minutes and 150 CPU minutes. The
 lock transients took 163 of those CPU minutes, and their time is set by the edges that each REF_LO period carries
-at the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md).
+at the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md). A later clean-clone
+run of the same circuit and benches (95fe877) gave the same figures and time points in 80.5 minutes and 607 CPU
+minutes, the machine running the same decks about 1.8 times slower.
 
 ## Ports
 

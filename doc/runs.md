@@ -280,6 +280,11 @@ would take about 163 minutes, over CI's two hours; that is an estimate, and no 2
 A second clean-clone run, of 571c16c (the hang guard and documents), gave the same figures in 318.4 CPU minutes
 and 43.2 minutes. Both runs are over the budget's 150 CPU minutes and 30 minutes, and over what a 2-core machine
 can finish within CI's two hours; the row ci_cpu_time in signoff/pending holds it.
+A third clean-clone run, of 95fe877 (documents and comments only), gave the same figures and the same time points
+in 607.2 CPU minutes and 80.5 minutes (rodqf.toml 603.2 and 79.6, rodqf_core.toml 3.6 and 0.6). Its lock
+transients took 57.37 (tt), 61.98 (ss_cold), 59.09 (ss_hot), 66.78 (ff_cold) and 50.17 CPU minutes (ff_hot),
+27.3 to 28.2 ms a point, 295.4 in all, and the rest of rodqf.toml 307.8: about 1.8 times the run of b08e63f for
+the same decks, so the machine ran them slower again. Shared evenly over two cores that is about 304 minutes.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
