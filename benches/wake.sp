@@ -37,7 +37,8 @@ if locked = 1
   alterparam fcode = $&fc
   alterparam qcode = $&qc
   reset
-  option klu bypass=1
+  * no device bypass: with it the power-down operating point left OUTP and OUTN near VCMREF at ss_hot
+  option klu bypass=0
   save v(outp) v(outn)
   tran 0.25n 3.2u 0 0.25n
   let differential = v(outp) - v(outn)

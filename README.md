@@ -69,10 +69,6 @@ in d_cosim. The bench drives exactly 10 uA into IREF. Open rows are listed in si
 | im3 (stretch) | at most -40 dBc | -31.9 dBc | -27.7 dBc | -36.6 dBc | -23.3 dBc | -33.0 dBc | extracted core | open |
 | lock transient, CPU minutes | at most 10 | 31.81 | 34.14 | 32.48 | 36.60 | 28.24 | | open |
 
-The wake-up runs use ngspice's device bypass, and at ss_hot a run without it settles later (0.775 us against
-0.475 us, Block runs outside CI, Wake-up and device bypass), so that figure is not a bound. The other corners
-were not run without bypass.
-
 The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE four codes
 from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two codes off.
 It fails when the loop moves FCODE by less than two codes. At three corners the loop locks in 6 to 8 updates. The

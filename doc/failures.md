@@ -382,8 +382,8 @@ names the CI run. The tables of these attempts are in doc/runs.md under Tuning r
   on this machine, a clean-clone CI run of 8433890 beside two more tune runs had every lock transient but
   ff_hot's cut at 45 minutes, so those rows gave no value. Fix: the guard is 110 minutes and the bench's 120, far
   over a loaded run; the transient's length is still set by its update count and the stop at LOCK.
-- **Wake-up at ss_hot starts from a power-down state that device bypass sets.** With the bench's `bypass=1` the
-  transient's operating point in power-down leaves OUTP and OUTN at 0.875 V; without bypass they sit at 0.389 V,
-  and the wake-up reads 0.775 us against 0.475 us (same codes, wake deck at ss_hot with bypass on and off, under
-  Wake-up and device bypass in Block runs outside CI). Both meet 2 us. The bench is unchanged, and the RODQF
-  results say that the ss_hot figure is not a bound; the other corners were not run without bypass.
+- **Wake-up started from a power-down state that device bypass set.** With the wake bench's `bypass=1` the
+  transient's operating point in power-down left OUTP and OUTN at 0.875 V at ss_hot; without bypass they sit at
+  0.389 V, and the wake-up read 0.475 against 0.775 us at ss_hot and 0.775 against 0.525 us at ss_cold (same
+  codes, wake deck with bypass on and off, under Wake-up and device bypass in Block runs outside CI). Fix: the
+  wake bench runs without bypass.

@@ -411,16 +411,22 @@ VCMREF has settled, so case B reads -0.48 us. The row bias_startup (0 to 1 us) i
 ss_hot. The run printed "row bias_startup, missed on the schematic: -0.476781 us (at least 0, at most 1) at ss_hot;
 10 values from -0.47678 to 0.46903, 2 outside". The row is listed in signoff/pending with these figures.
 
-## Wake-up and device bypass (signoff sim wake at ss_hot)
+## Wake-up and device bypass (signoff sim wake at ss_hot and ss_cold, standby at ff_hot)
 
-The wake bench runs its transient with `option klu bypass=1`. The same deck with `bypass=0` and nothing else
-changed (build/sb/benches/wake_nob.sp, a scratch copy, not kept) and the bench as it is were each run once with
-`signoff sim ... wake --corner ss_hot -j 1` on the extracted core, one after the other on an idle machine (run
-folders build/s/wake_nob_sshot and build/s/wake_byp_sshot). Both searches found FCODE 84 and QCODE 33.
+The wake bench ran its transient with `option klu bypass=1`. The same deck with `bypass=0` and nothing else
+changed (a scratch copy at ss_hot, then the bench itself at ss_cold once it was changed) and the bench with bypass
+were each run with `signoff sim ... wake --corner C -j 1` on the extracted core, one or two runs on the machine at
+a time (run folders build/s/wake_byp_sshot, build/s/wake_nob_sshot and build/s/wake_new_sscold; the ss_cold figure
+with bypass is the CI run of 95fe877). Each pair found the same codes.
 
-| Device bypass | OUTP, OUTN common mode in power-down (0.19 us) | Common mode at 0.6 us | Envelope at the end | wake_up | CPU s |
+| Corner, codes | Device bypass | OUTP, OUTN common mode in power-down (0.19 us) | Envelope at the end | wake_up | CPU s |
 |---|---|---|---|---|---|
-| on (the bench) | 0.875 V | 0.826 V | 47.1 mV | 0.475 us | 269 |
-| off | 0.389 V | 0.768 V | 46.3 mV | 0.775 us | 293 |
+| ss_hot, 84 and 33 | on | 0.875 V | 47.1 mV | 0.475 us | 269 |
+| ss_hot, 84 and 33 | off | 0.389 V | 46.3 mV | 0.775 us | 293 |
+| ss_cold, 96 and 23 | on (CI run of 95fe877) | | | 0.775 us | |
+| ss_cold, 96 and 23 | off | 0.656 V | 49.9 mV | 0.525 us | 424 |
 
-The other corners were not run without bypass.
+Without bypass the ss_cold output overshoots to 110 mV at 0.45 us after release, is within 1 dB of its end value
+0.525 us after it, and then creeps up by 0.8 dB to the end of the record. The wake bench now runs without bypass.
+The standby bench, which also runs with bypass, gave 0.118 uA at ff_hot with bypass off (build/s/standby_nob_ffhot,
+a scratch copy) against 0.118 uA with it in the CI run of 95fe877, so it keeps it.
