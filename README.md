@@ -42,7 +42,7 @@ picture is generated from that GDS by `make layout-picture` (layout/render.py).
 
 ## Results
 
-The table gives the figures of the CI run of this revision (`.ci/run` on a clean clone of b08e63f with an empty
+The table gives the figures of the CI run of this revision (`.ci/run` on a clean clone of 49f751b with an empty
 HOME, rows of `signoff run signoff/rodqf.toml`). The From column names the netlist. The core is the extracted
 layout wherever a bench holds rodqf_core (the tune bench prints core_extracted = 1 from its netlist, although
 signoff's own table calls those rows schematic), and every other block is a schematic. The controller's RTL runs
@@ -59,7 +59,7 @@ in d_cosim. The bench drives exactly 10 uA into IREF. Open rows are listed in si
 | power while tuning | at most 4.5 mW | 4.43 mW |  |  |  |  | extracted core | met |
 | range_low: f0 at FCODE 0 | at most 28 MHz | 22.29 MHz | 20.61 MHz | 19.88 MHz | 26.48 MHz | 25.82 MHz | extracted core | met |
 | range_high: f0 at FCODE 127 | at least 52 MHz | 62.08 MHz | 53.48 MHz | 58.04 MHz | 68.32 MHz | 77.83 MHz | extracted core | met |
-| wake_up | at most 2 us | 0.650 us | 0.775 us | 0.475 us | 0.575 us | 0.650 us | extracted core | met |
+| wake_up | at most 2 us | 0.650 us | 0.525 us | 0.775 us | 0.575 us | 0.650 us | extracted core | met |
 | pd_current | at most 2 uA |  |  |  |  | 0.12 uA | schematic | met |
 | bias_startup, PD release | 0 to 1 us | 0.133 us | 0.149 us | 0.135 us | 0.132 us | 0.130 us | schematic | met |
 | bias_startup, supply ramp from VDDA at 1.71 V | 0 to 1 us | +0.019 us | -0.476 us | -0.477 us | +0.467 us | +0.469 us | schematic | open |
@@ -67,7 +67,7 @@ in d_cosim. The bench drives exactly 10 uA into IREF. Open rows are listed in si
 | cm_rejection, mean less 3 sigma of 10 samples | at least 30 dB | 8.7 dB | 9.9 dB | 16.5 dB | 4.6 dB | 8.4 dB | extracted core | open |
 | loop_stability, worst margin | at least 45 deg | 60.7 deg | 50.5 deg | 50.3 deg | 68.9 deg | 57.0 deg | schematic with the core's extracted wiring | met |
 | im3 (stretch) | at most -40 dBc | -31.9 dBc | -27.7 dBc | -36.6 dBc | -23.3 dBc | -33.0 dBc | extracted core | open |
-| lock transient, CPU minutes | at most 10 | 31.81 | 34.14 | 32.48 | 36.60 | 28.24 | | open |
+| lock transient, CPU minutes | at most 10 | 53.75 | 58.92 | 56.63 | 64.11 | 45.77 | | open |
 
 The lock bench starts in power-down, wakes the macro and lets the controller settle, then starts FCODE four codes
 from the AC lock code (above it at tt, ss_hot and ff_hot, below it at ss_cold and ff_cold) and QCODE two codes off.
@@ -83,11 +83,11 @@ and not kept are described in doc/failures.md with their runs. The supply-ramp s
 1.71 V and printed as it is. At the 1.71 V corners the bias is in its 5% band 0.48 us before that, which the row's
 lower limit of 0 reads as a miss. The drawn core passes DRC in Magic and KLayout and matches in LVS.
 
-CI took 43.7 minutes and 326 CPU minutes on 8 cores in this run, against 30 minutes and 150 CPU minutes. The
-lock transients took 163 of those CPU minutes, and their time is set by the edges that each REF_LO period carries
-at the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md). A later clean-clone
-run of the same circuit and benches (95fe877) gave the same figures and time points in 80.5 minutes and 607 CPU
-minutes, the machine running the same decks about 1.8 times slower.
+CI took 76.4 minutes and 579 CPU minutes on 8 cores in this run, against 30 minutes and 150 CPU minutes. The
+lock transients took 279 of those CPU minutes, and their time is set by the edges that each REF_LO period carries
+at the tight time-step tolerance that the controller's XSPICE devices impose (doc/runs.md). The run of b08e63f,
+with the same lock-transient decks and time points, took 326 CPU minutes in all, when this machine ran them
+about 1.8 times faster.
 
 ## Ports
 

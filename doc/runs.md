@@ -285,6 +285,12 @@ in 607.2 CPU minutes and 80.5 minutes (rodqf.toml 603.2 and 79.6, rodqf_core.tom
 transients took 57.37 (tt), 61.98 (ss_cold), 59.09 (ss_hot), 66.78 (ff_cold) and 50.17 CPU minutes (ff_hot),
 27.3 to 28.2 ms a point, 295.4 in all, and the rest of rodqf.toml 307.8: about 1.8 times the run of b08e63f for
 the same decks, so the machine ran them slower again. Shared evenly over two cores that is about 304 minutes.
+The clean-clone run of 49f751b, whose wake bench runs without device bypass (Wake-up and device bypass, below),
+took 579.3 CPU minutes and 76.4 minutes (rodqf.toml 574.8 and 75.4, rodqf_core.toml 4.2 and 0.7; load average at
+the end 3.0, 4.4 and 6.4). Its lock transients took 53.75 (tt), 58.92 (ss_cold), 56.63 (ss_hot), 64.11 (ff_cold)
+and 45.77 CPU minutes (ff_hot), 279.2 in all, and the rest of rodqf.toml 295.6. Every figure but wake_up at
+ss_cold and ss_hot came out as in the runs of b08e63f and 95fe877. Shared evenly over two cores that is about 290
+minutes, over CI's two hours.
 
 ## Drawn core (signoff run signoff/rodqf_core.toml)
 
@@ -427,6 +433,8 @@ with bypass is the CI run of 95fe877). Each pair found the same codes.
 | ss_cold, 96 and 23 | off | 0.656 V | 49.9 mV | 0.525 us | 424 |
 
 Without bypass the ss_cold output overshoots to 110 mV at 0.45 us after release, is within 1 dB of its end value
-0.525 us after it, and then creeps up by 0.8 dB to the end of the record. The wake bench now runs without bypass.
+0.525 us after it, and then creeps up by 0.8 dB to the end of the record. The wake bench now runs without bypass;
+in the CI run of 49f751b it gave 0.525 us at ss_cold, 0.775 us at ss_hot and the same as before at the other three
+corners (0.650, 0.575 and 0.650 us at tt, ff_cold and ff_hot).
 The standby bench, which also runs with bypass, gave 0.118 uA at ff_hot with bypass off (build/s/standby_nob_ffhot,
 a scratch copy) against 0.118 uA with it in the CI run of 95fe877, so it keeps it.
